@@ -47,7 +47,7 @@ Vstb stb 0 {vdd}
 FIXTURE = SUPPLIES + """\
 Vinp inp 0 dc 0.35 ac 1
 Vinn inn 0 dc 0.35
-xdut vdd 0 inp inn o2p o2n az azb vbn vbp en enb pophit_disc_core
+xdut vdd 0 inp inn o2p o2n az azb vbn vbp en enb 0 pophit_disc_core
 xlatch vdd 0 o2p o2n st stb dec enb pophit_latch
 """
 
@@ -116,8 +116,8 @@ Razb azb_s azb 2k
 Vref inn 0 0.35
 Vearly early 0 pwl(0 0.35 20n 0.35 20.15n 0.352)
 Vlate late 0 pwl(0 0.35 50n 0.35 50.15n 0.352)
-xearly vdd 0 early inn e2p e2n az azb vbn vbp en enb pophit_disc_core
-xlate vdd 0 late inn l2p l2n az azb vbn vbp en enb pophit_disc_core
+xearly vdd 0 early inn e2p e2n az azb vbn vbp en enb 0 pophit_disc_core
+xlate vdd 0 late inn l2p l2n az azb vbn vbp en enb 0 pophit_disc_core
 xlatch_early vdd 0 e2p e2n st stb edec enb pophit_latch
 xlatch_late vdd 0 l2p l2n st stb ldec enb pophit_latch
 .ic v(edec)=0 v(ldec)=0
@@ -215,6 +215,17 @@ def mim_caps(netlist, subckt, nodes):
     return caps
 
 
+def c1_sides(netlist):
+    """C1+ and C1- in farad, each the sum of the MIM units on its stage-2 input."""
+    sides = []
+    for node in ("i2p", "i2n"):
+        units = mim_caps(netlist, "pophit_disc_core", (node,))
+        if not units:
+            raise ValueError(f"no C1 capacitor on {node}")
+        sides.append(sum(units))
+    return sides
+
+
 def ktc_differential(cap, kelvin):
     """rms of the difference of two independent kT/C samples on equal capacitors."""
     if cap <= 0:
@@ -264,9 +275,7 @@ def main():
                            ("a1", "atot", "out_rms"))
         autozero = run_deck(folder, "autozero", AUTOZERO_DECK.format(**fields), ("c1_rms",))
         release = run_deck(folder, "release", RELEASE_DECK.format(**fields), ("passed",))
-        caps = mim_caps(Path(netlist).read_text(), "pophit_disc_core", ("i2p", "i2n"))
-        if len(caps) != 2:
-            raise ValueError(f"expected two C1 capacitors on i2p and i2n, found {len(caps)}")
+        caps = c1_sides(Path(netlist).read_text())
     except (RuntimeError, ValueError, OSError, subprocess.TimeoutExpired) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1

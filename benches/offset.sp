@@ -23,12 +23,14 @@ Venb enb_s 0 0
 Vaz az_s 0 pwl(0 {vdd} 40n {vdd} 40.15n 0)
 Vazb azb_s 0 pwl(0 0 40n 0 40.15n {vdd})
 Vst st_s 0 pwl(0 0 90n 0 90.15n {vdd})
+Veq eq_s 0 pwl(0 {vdd} 10n {vdd} 10.15n 0)
 Vstb stb_s 0 pwl(0 {vdd} 90n {vdd} 90.15n 0)
 Ren en_s en 2k
 Renb enb_s enb 2k
 Raz az_s az 2k
 Razb azb_s azb 2k
 Rst st_s st 2k
+Req eq_s eq 2k
 Rstb stb_s stb 2k
 
 * discriminator inputs like the clamp's: 0.35 V through 20 kohm onto 100 fF,
@@ -41,7 +43,7 @@ Cinp inp 0 100f
 Cinn inn 0 100f
 
 * discriminator with auto-zero
-xdut vdd 0 inp inn o2p o2n az azb vbn vbp en enb pophit_disc_core
+xdut vdd 0 inp inn o2p o2n az azb vbn vbp en enb eq pophit_disc_core
 xlatch vdd 0 o2p o2n st stb dec enb pophit_latch
 
 * Before auto-zero: each stage and the latch as its own instance, DC-coupled.

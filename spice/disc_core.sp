@@ -1,12 +1,19 @@
 * PopHit discriminator core: stage 1, C1 pair, stage 2 and its auto-zero switches
 
-.subckt pophit_disc_core VDD VSS INP INN O2P O2N AZ AZ_B VBN VBP EN EN_B
+.subckt pophit_disc_core VDD VSS INP INN O2P O2N AZ AZ_B VBN VBP EN EN_B EQ
 
 * stage 1, output offset storage on C1
 xs1 VDD VSS INP INN o1p o1n VBN VBP EN_B pophit_stage1
 
-* C1+ and C1-, about 50 fF each, kept as two instances for the common centroid
+* stage 1 output equalizer, on during restore
+* A saturating hit pulls one output to VSS, and it climbs back too slowly
+* through its bleed for the next row, so the two outputs are shorted in k = 0.
+XMeq o1p EQ o1n VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* C1+ and C1-, about 50 fF each
 * top plate on the stage 2 side, where the node floats during compare
+* Each is drawn as four 2.85 um units of the same total area in a common-centroid
+* array, with a ring of dummy units on VSS. LVS merges the units and drops the dummies.
 XC1p i2p o1p cap_cmim w=5.7u l=5.7u
 XC1n i2n o1n cap_cmim w=5.7u l=5.7u
 
@@ -26,13 +33,5 @@ XMazn1 i2n AZ O2P VSS sg13_lv_nmos w=0.3u l=0.13u
 XMazp1 i2n AZ_B O2P VDD sg13_lv_pmos w=0.6u l=0.13u
 XMazn2 i2p AZ O2N VSS sg13_lv_nmos w=0.3u l=0.13u
 XMazp2 i2p AZ_B O2N VDD sg13_lv_pmos w=0.6u l=0.13u
-
-* wire estimates
-Cw_o1p o1p VSS 1f
-Cw_o1n o1n VSS 1f
-Cw_i2p i2p VSS 1f
-Cw_i2n i2n VSS 1f
-Cw_o2p O2P VSS 2f
-Cw_o2n O2N VSS 2f
 
 .ends pophit_disc_core

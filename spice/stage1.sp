@@ -15,8 +15,9 @@ XMtail tail VBP ns VDD sg13_lv_pmos w=16u l=2u ng=4
 * The pair's well sits on the tail, not on VDD, so that the gate-to-well
 * capacitance does not couple a supply step into NC and NR.
 * INP drives the OUTN side, so OUTP rises with INP.
-XMinp OUTN INP tail tail sg13_lv_pmos w=5u l=0.5u
-XMinn OUTP INN tail tail sg13_lv_pmos w=5u l=0.5u
+* Drawn as four fingers each, common centroid, between dummy fingers shorted to tail.
+XMinp OUTN INP tail tail sg13_lv_pmos w=5u l=0.5u ng=4
+XMinn OUTP INN tail tail sg13_lv_pmos w=5u l=0.5u ng=4
 
 * diode loads, about 0.5 uA each, long and narrow for a low gm/ID and a gain above 4
 XMldp OUTP OUTP VSS VSS sg13_lv_nmos w=0.4u l=4u

@@ -10,8 +10,9 @@ XMtail tail VBN ns VSS sg13_lv_nmos w=8u l=2u ng=4
 
 * input pair, 2 uA each near gm/ID 20, L 1 um for matching and a low threshold
 * INP drives the OUTN side, so OUTP rises with INP
-XMinp OUTN INP tail VSS sg13_lv_nmos w=3u l=1u
-XMinn OUTP INN tail VSS sg13_lv_nmos w=3u l=1u
+* Drawn as four fingers each, common centroid, between dummy fingers shorted to tail.
+XMinp OUTN INP tail VSS sg13_lv_nmos w=3u l=1u ng=4
+XMinn OUTP INN tail VSS sg13_lv_nmos w=3u l=1u ng=4
 
 * diode loads, about 0.5 uA each, narrow for a gain near 5 with room for the tail at ss_cold
 XMldp OUTP OUTP VDD VDD sg13_lv_pmos w=1u l=2u

@@ -61,6 +61,18 @@ def test_c1_pair_read_from_netlist():
     assert C1_FARAD == pytest.approx(49.65e-15, rel=1e-3)
 
 
+def test_c1_sides_sum_the_units():
+    sides = noise.c1_sides((CASES / "disc_core_units.spice").read_text())
+    unit = 1.5e-15 * 2.85 ** 2 + 40e-18 * 4 * 2.85
+    assert sides[0] == pytest.approx(4 * unit, rel=1e-6)
+    assert sides[1] == pytest.approx(3 * unit, rel=1e-6)
+
+
+def test_c1_side_missing_fails():
+    with pytest.raises(ValueError, match="no C1 capacitor on i2n"):
+        noise.c1_sides((CASES / "disc_core_units.spice").read_text().replace("i2n", "i2x"))
+
+
 def test_capacitor_without_size_fails():
     with pytest.raises(ValueError, match="without w or l"):
         noise.mim_caps((CASES / "disc_core_nocap.spice").read_text(),
