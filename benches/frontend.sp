@@ -1,6 +1,6 @@
-PopHit front end: charge gain and threshold step at NC
+PopHit front end: charge gain, threshold step, restore pedestal and drift at NC
 
-.param ten=10n tpre=510n trow=1510n
+.param ten=10n trow=1510n
 .param qhit=57.68e-18 tq=5n
 
 .include spice/bias.sp
@@ -20,8 +20,15 @@ Rvth vth_s vth 5k
 * phases, each through 2 kohm with 150 ps edges
 Ven en_s 0 pwl(0 0 {ten} 0 {ten+150p} {vdd})
 Venb enb_s 0 pwl(0 {vdd} {ten} {vdd} {ten+150p} 0)
-Vpre pre_s 0 pwl(0 {vdd} {tpre} {vdd} {tpre+150p} 0)
-Vpreb preb_s 0 pwl(0 0 {tpre} 0 {tpre+150p} {vdd})
+Vpre pre_s 0 pwl(0 {vdd} {trow} {vdd} {trow+150p} 0)
+Vpreb preb_s 0 pwl(0 0 {trow} 0 {trow+150p} {vdd})
+* feedback gate on VFB until the first row, then restore in k = 0 and VFB in k = 1
+* pre holds the preamplifier until the first row
+Vwake0 wake0_s 0 pwl(0 {vdd} {trow} {vdd} {trow+150p} 0)
+Vwake wake_s wake0_s pulse(0 {vdd} {trow+10n} 150p 150p {10n-150p} 100n)
+Ewakeb wakeb_s 0 vdd wake_s 1
+Vrst rst_s 0 pulse(0 {vdd} {trow} 150p 150p {10n-150p} 100n)
+Vrstb rstb_s 0 pulse({vdd} 0 {trow} 150p 150p {10n-150p} 100n)
 Vcl cl_s 0 pulse({vdd} 0 {trow+20n} 150p 150p {80n-150p} 100n)
 Vclb clb_s 0 pulse(0 {vdd} {trow+20n} 150p 150p {80n-150p} 100n)
 Vaz az_s 0 pulse({vdd} 0 {trow+40n} 150p 150p {60n-150p} 100n)
@@ -32,6 +39,10 @@ Ren en_s en 2k
 Renb enb_s enb 2k
 Rpre pre_s pre 2k
 Rpreb preb_s preb 2k
+Rwake wake_s wake 2k
+Rwakeb wakeb_s wakeb 2k
+Rrst rst_s rst 2k
+Rrstb rstb_s rstb 2k
 Rcl cl_s clamp 2k
 Rclb clb_s clampb 2k
 Raz az_s az 2k
@@ -46,10 +57,10 @@ Ihit in 0 pwl(0 0 {trow+255n} 0 {trow+255.1n} {qhit/tq} {trow+260n} {qhit/tq} {t
 
 * front end
 xbias vdd 0 ibias en enb vref vbn vbp vbpc vfb vbpl pophit_bias
-xpre vdd 0 in out pre preb en enb vbn vbp vbpc vfb vbpl out pophit_preamp
+xpre vdd 0 in out pre preb en enb vbn vbp vbpc vfb vbpl out rst rstb wake wakeb pophit_preamp
 xclamp 0 out nc nr vth vref clamp clampb thr thrb pophit_clamp
 * discriminator core as the load on NC and NR
-xdisc vdd 0 nc nr o2p o2n az azb vbn vbp en enb pophit_disc_core
+xdisc vdd 0 nc nr o2p o2n az azb vbn vbp en enb rst pophit_disc_core
 
 * gmin well below the femtoamperes on IN at ss_cold, which the default 1e-12 S would swamp
 .options method=gear reltol=1e-4 gmin=1e-15
@@ -69,15 +80,25 @@ meas tran nc_3c find v(nc) at=1764n
 meas tran nc_3d find v(nc) at=1799n
 meas tran vin_op find v(in) at=1654n
 meas tran vout_op find v(out) at=1654n
+meas tran nc_1r find v(nc) at=1550.5n
+meas tran nc_1s find v(nc) at=1599.5n
+meas tran out_restored find v(out) at=1619.8n
+meas tran out_azrel find v(out) at=1649.8n
 meas tran vref_op find v(vref) at=1654n
 meas tran idd avg i(Vvdd) from=1510n to=1610n
 
 * step positive when NC falls
+* The pedestal is OUT at the az release against OUT at the end of restore, in
+* row 2, where VTH and the charge are still quiet. Row 1's drift has VTH at 0.
 let step = 1e3*((nc_1b - nc_1a) - (nc_2b - nc_2a))
+let pedestal = 1e3*(out_azrel - out_restored)
+let drift = 1e3*(nc_1s - nc_1r)
 let gain = 1e6*((nc_3d - nc_3c) - (nc_2d - nc_2c))/360
 let idd_ua = -1e6*idd
 echo "gain_uv_per_e = $&gain"
 echo "threshold_step_mv = $&step"
+echo "pedestal_mv = $&pedestal"
+echo "drift_mv = $&drift"
 echo "vin_op_v = $&vin_op"
 echo "vout_op_v = $&vout_op"
 echo "vref_v = $&vref_op"

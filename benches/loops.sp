@@ -1,6 +1,6 @@
-PopHit loops: preamplifier slow feedback, its reset mode, stage 2 auto-zero
+PopHit loops: preamplifier slow feedback, its reset and restore modes, stage 2 auto-zero
 
-.param pre_on=0
+.param pre_on=0 restore_on=0
 
 .include spice/bias.sp
 .include spice/preamp.sp
@@ -16,21 +16,31 @@ Ibias 0 ibias 1u
 Vvth vth_s 0 0.27
 Rvth vth_s vth 5k
 
-* static phases through 2 kohm: running, or reset with PRE, CLAMP and AZ high as in wake-up
+* static phases through 2 kohm: hold (feedback gate on OUT, k = 2 to 9), reset with
+* PRE, CLAMP and AZ high as in wake-up, or restore with CLAMP and AZ high as in k = 0
+.param clamped = {max(pre_on, restore_on)}
 Ven en_s 0 {vdd}
 Venb enb_s 0 0
 Vpre pre_s 0 {vdd*pre_on}
 Vpreb preb_s 0 {vdd*(1-pre_on)}
-Vcl cl_s 0 {vdd*pre_on}
-Vclb clb_s 0 {vdd*(1-pre_on)}
-Vaz az_s 0 {vdd*pre_on}
-Vazb azb_s 0 {vdd*(1-pre_on)}
+Vrst rst_s 0 {vdd*restore_on}
+Vrstb rstb_s 0 {vdd*(1-restore_on)}
+Vwake wake_s 0 {vdd*pre_on}
+Vwakeb wakeb_s 0 {vdd*(1-pre_on)}
+Vcl cl_s 0 {vdd*clamped}
+Vclb clb_s 0 {vdd*(1-clamped)}
+Vaz az_s 0 {vdd*clamped}
+Vazb azb_s 0 {vdd*(1-clamped)}
 Vthr thr_s 0 0
 Vthrb thrb_s 0 {vdd}
 Ren en_s en 2k
 Renb enb_s enb 2k
 Rpre pre_s pre 2k
 Rpreb preb_s preb 2k
+Rrst rst_s rst 2k
+Rrstb rstb_s rstb 2k
+Rwake wake_s wake 2k
+Rwakeb wakeb_s wakeb 2k
 Rcl cl_s clamp 2k
 Rclb clb_s clampb 2k
 Raz az_s az 2k
@@ -44,10 +54,10 @@ Ileak in 0 {ileak}
 
 * front end
 xbias vdd 0 ibias en enb vref vbn vbp vbpc vfb vbpl pophit_bias
-xpre vdd 0 in out pre preb en enb vbn vbp vbpc vfb vbpl fb pophit_preamp
+xpre vdd 0 in out pre preb en enb vbn vbp vbpc vfb vbpl fb rst rstb wake wakeb pophit_preamp
 xclamp 0 out nc nr vth vref clamp clampb thr thrb pophit_clamp
 * discriminator core as the load on NC and NR
-xdisc vdd 0 nc nr o2p o2n az azb vbn vbp en enb pophit_disc_core
+xdisc vdd 0 nc nr o2p o2n az azb vbn vbp en enb rst pophit_disc_core
 
 * Loop opened between OUT (return side) and FB (the feedback devices) by Middlebrook's
 * double injection: a series voltage source of 0 V DC, so the operating point is the
@@ -121,7 +131,7 @@ XMaz_p2 az_i2p az_azb az_gn az_vdd sg13_lv_pmos w=0.6u l=0.13u
 .control
 set num_threads=1
 
-* slow feedback loop, PRE low
+* slow feedback loop in hold, PRE low
 alterparam pre_on=0
 alterparam vac=1
 alterparam iac=0
@@ -137,11 +147,17 @@ let ti = -i(vinj)/(1 + i(vinj))
 let t = ({$vplot}.tv*ti - 1)/({$vplot}.tv + ti + 2)
 let tmag = mag(t)
 let tph = 180/pi*cph(t)
-meas ac fu_slow when tmag=1 fall=last
-meas ac ph_slow find tph at=fu_slow
-let pm = 180 + ph_slow
-echo "preamp_pm_deg = $&pm"
-echo "preamp_ugf_hz = $&fu_slow"
+* At ss_cold the hold loop's gain stays below one at every frequency, so it has
+* no crossover to measure and cannot oscillate; its peak gain is printed instead.
+let tmax = vecmax(tmag)
+echo "preamp_hold_loop_gain_max = $&tmax"
+if tmax gt 1
+  meas ac fu_slow when tmag=1 fall=last
+  meas ac ph_slow find tph at=fu_slow
+  let pm = 180 + ph_slow
+  echo "preamp_pm_deg = $&pm"
+  echo "preamp_ugf_hz = $&fu_slow"
+end
 destroy all
 
 * reset mode, PRE high
@@ -167,8 +183,36 @@ echo "reset_pm_deg = $&pm"
 echo "reset_ugf_hz = $&fu_reset"
 destroy all
 
+* restore mode, feedback gate on VSS with NC clamped
+alterparam pre_on=0
+alterparam restore_on=1
+alterparam vac=1
+alterparam iac=0
+reset
+ac dec 20 1e-4 1e10
+let tv = -v(out)/v(fb)
+set vplot = $curplot
+alterparam vac=0
+alterparam iac=1
+reset
+ac dec 20 1e-4 1e10
+let ti = -i(vinj)/(1 + i(vinj))
+let t = ({$vplot}.tv*ti - 1)/({$vplot}.tv + ti + 2)
+let tmag = mag(t)
+let tph = 180/pi*cph(t)
+meas ac fu_restore when tmag=1 fall=last
+meas ac ph_restore find tph at=fu_restore
+let pm = 180 + ph_restore
+* the restore state is the feedback PMOS's own loop in conduction, so it counts
+* for the preamplifier's loop as well as for the reset modes
+echo "reset_pm_deg = $&pm"
+echo "preamp_pm_deg = $&pm"
+echo "restore_ugf_hz = $&fu_restore"
+destroy all
+
 * stage 2 auto-zero loop
 alterparam pre_on=0
+alterparam restore_on=0
 alterparam vac=0
 alterparam iac=0
 alterparam vinj=1

@@ -19,6 +19,8 @@ V_vddd vddd 0 {vddd - vddd_drop}
 * Power-down phases at the sequencer's levels, through its output resistance
 R_en 0 en_d 3k
 R_pre vddd pre_d 3k
+R_restore 0 restore_d 3k
+R_hold 0 hold_d 3k
 R_clamp vddd clamp_d 3k
 R_az vddd az_d 3k
 R_thr 0 thr_d 3k
@@ -40,7 +42,7 @@ R_vth vth_src vth 10k
 C_diode in 0 4f
 I_leak in 0 {ileak}
 
-xdut vdd 0 in ibias vth en_d pre_d clamp_d az_d thr_d strobe_d dec pophit_channel
+xdut vdd 0 in ibias vth en_d pre_d restore_d hold_d clamp_d az_d thr_d strobe_d dec pophit_channel
 C_dec dec 0 2f
 
 .control

@@ -1,6 +1,6 @@
 PopHit start-up: preamplifier drift in the first row after wake-up
 
-.param ten=20n tpre={ten+500n} trow={ten+3000n}
+.param ten=20n trow={ten+3000n}
 .param icsel=0 vinop=0.45 voutop=0.5 awake=0
 
 .include spice/bias.sp
@@ -20,8 +20,14 @@ Vvth vth 0 0
 * With awake=1 the sources start in the running state, for the operating point.
 Ven en_s 0 pwl(0 {vdd*awake} {ten} {vdd*awake} {ten+150p} {vdd})
 Venb enb_s 0 pwl(0 {vdd*(1-awake)} {ten} {vdd*(1-awake)} {ten+150p} 0)
-Vpre pre_s 0 pwl(0 {vdd*(1-awake)} {tpre} {vdd*(1-awake)} {tpre+150p} 0)
-Vpreb preb_s 0 pwl(0 {vdd*awake} {tpre} {vdd*awake} {tpre+150p} {vdd})
+Vpre pre_s 0 pwl(0 {vdd*(1-awake)} {trow} {vdd*(1-awake)} {trow+150p} 0)
+Vpreb preb_s 0 pwl(0 {vdd*awake} {trow} {vdd*awake} {trow+150p} {vdd})
+* feedback gate on VFB until the first row, then restore in k = 0 and VFB in k = 1
+Vwake0 wake0_s 0 pwl(0 {vdd*(1-awake)} {trow} {vdd*(1-awake)} {trow+150p} 0)
+Vwake wake_s wake0_s pulse(0 {vdd} {trow+10n} 150p 150p {10n-150p} 100n)
+Ewakeb wakeb_s 0 vdd wake_s 1
+Vrst rst_s 0 pulse(0 {vdd} {trow} 150p 150p {10n-150p} 100n)
+Vrstb rstb_s 0 pulse({vdd} 0 {trow} 150p 150p {10n-150p} 100n)
 Vcl cl_s 0 pulse({vdd} 0 {trow+20n} 150p 150p {80n-150p} 100n)
 Vclb clb_s 0 pulse(0 {vdd} {trow+20n} 150p 150p {80n-150p} 100n)
 Vaz az_s 0 pulse({vdd} 0 {trow+40n} 150p 150p {60n-150p} 100n)
@@ -32,6 +38,10 @@ Ren en_s en 2k
 Renb enb_s enb 2k
 Rpre pre_s pre 2k
 Rpreb preb_s preb 2k
+Rwake wake_s wake 2k
+Rwakeb wakeb_s wakeb 2k
+Rrst rst_s rst 2k
+Rrstb rstb_s rstb 2k
 Rcl cl_s clamp 2k
 Rclb clb_s clampb 2k
 Raz az_s az 2k
@@ -45,10 +55,10 @@ Ileak in 0 {ileak}
 
 * front end
 xbias vdd 0 ibias en enb vref vbn vbp vbpc vfb vbpl pophit_bias
-xpre vdd 0 in out pre preb en enb vbn vbp vbpc vfb vbpl out pophit_preamp
+xpre vdd 0 in out pre preb en enb vbn vbp vbpc vfb vbpl out rst rstb wake wakeb pophit_preamp
 xclamp 0 out nc nr vth vref clamp clampb thr thrb pophit_clamp
 * discriminator core as the load on NC and NR
-xdisc vdd 0 nc nr o2p o2n az azb vbn vbp en enb pophit_disc_core
+xdisc vdd 0 nc nr o2p o2n az azb vbn vbp en enb rst pophit_disc_core
 
 * initial states: 0 at VSS, 1 at VDD, 2 at the running operating point
 .ic v(in)={icsel == 0 ? 0 : (icsel == 1 ? vdd : vinop)} v(out)={icsel == 0 ? 0 : (icsel == 1 ? vdd : voutop)}

@@ -26,12 +26,16 @@ V_vddd vddd 0 {vddd}
 * Phases at the sequencer's levels, through a standard cell's output resistance
 V_en en_src 0 {vddd}
 V_pre pre_src 0 0
+V_restore restore_src 0 pwl(0 {vddd} 10n {vddd} {10n + t_edge} 0)
+V_hold hold_src 0 pwl(0 0 20n 0 {20n + t_edge} {vddd})
 V_clamp clamp_src 0 pwl(0 {vddd} 20n {vddd} {20n + t_edge} 0)
 V_az az_src 0 pwl(0 {vddd} 40n {vddd} {40n + t_edge} 0)
 V_thr thr_src 0 pwl(0 0 50n 0 {50n + t_edge} {vddd})
 V_strobe strobe_src 0 pwl(0 0 90n 0 {90n + t_edge} {vddd})
 R_en en_src en_d 3k
 R_pre pre_src pre_d 3k
+R_restore restore_src restore_d 3k
+R_hold hold_src hold_d 3k
 R_clamp clamp_src clamp_d 3k
 R_az az_src az_d 3k
 R_thr thr_src thr_d 3k
@@ -48,7 +52,7 @@ I_leak in 0 {ileak}
 .param i_charge = {electrons * q_e / 5n}
 I_charge in 0 pwl(0 0 55n 0 {55n + 100p} {i_charge} {60n - 100p} {i_charge} 60n 0)
 
-xdut vdd 0 in ibias vth en_d pre_d clamp_d az_d thr_d strobe_d dec pophit_channel
+xdut vdd 0 in ibias vth en_d pre_d restore_d hold_d clamp_d az_d thr_d strobe_d dec pophit_channel
 C_dec dec 0 2f
 
 .control

@@ -1,9 +1,9 @@
 // PopHit sequencer. It wakes the channel after power-down and then runs the
-// ten-cycle row of clamp, auto-zero, threshold and strobe, registering the
-// discriminator's decision as HIT and raising READY with the first one.
+// ten-cycle row of restore, clamp, auto-zero, threshold and strobe, registering
+// the discriminator's decision as HIT and raising READY with the first one.
 // PD resets every flop at once, and its release is synchronised by two flops,
-// after which bias_en rises, pre falls 50 cycles later and the first row
-// starts 300 cycles after bias_en.
+// after which bias_en rises and the first row starts 300 cycles later, with
+// pre held until then. PD must be high while the supplies rise.
 
 `timescale 1ns / 1ps
 
@@ -13,6 +13,8 @@ module pophit_sequencer (
     input  logic dec,
     output logic bias_en,
     output logic pre,
+    output logic restore,
+    output logic hold,
     output logic clamp,
     output logic az,
     output logic thr,
@@ -21,7 +23,6 @@ module pophit_sequencer (
     output logic ready
 );
 
-    localparam int PRE_CYCLES  = 50;
     localparam int WAKE_CYCLES = 300;
     localparam int ROW_CYCLES  = 10;
 
@@ -52,13 +53,15 @@ module pophit_sequencer (
     logic [8:0] count, count_next;
     logic       running, running_next;
 
+    // A count past its end, which only a disturbed state can hold, wraps to
+    // zero at the next edge, so the phases are right again within one row.
     always_comb begin
         running_next = running;
         count_next   = count;
         if (running) begin
-            count_next = (count == ROW_CYCLES - 1) ? '0 : count + 1'b1;
+            count_next = (count >= ROW_CYCLES - 1) ? '0 : count + 1'b1;
         end else if (sync_b) begin
-            if (count == WAKE_CYCLES - 1) begin
+            if (count >= WAKE_CYCLES - 1) begin
                 running_next = 1'b1;
                 count_next   = '0;
             end else begin
@@ -79,28 +82,38 @@ module pophit_sequencer (
 
     // Phases
     // Registered from the next state, so each phase changes on the clock edge
-    // that starts its cycle and never glitches.
+    // that starts its cycle and never glitches. The feedback gate is on VFB
+    // while restore and hold are both low: in power-down, in wake-up and in
+    // k = 1, where VFB charges the gate close to OUT before hold ties it there.
     always_ff @(posedge gated_clk or posedge pd) begin
         if (pd) begin
-            pre    <= 1'b1;
-            clamp  <= 1'b1;
-            az     <= 1'b1;
-            thr    <= 1'b0;
-            strobe <= 1'b0;
+            pre     <= 1'b1;
+            restore <= 1'b0;
+            hold    <= 1'b0;
+            clamp   <= 1'b1;
+            az      <= 1'b1;
+            thr     <= 1'b0;
+            strobe  <= 1'b0;
         end else begin
-            pre    <= !running_next && count_next < PRE_CYCLES;
-            clamp  <= !running_next || count_next < 2;
-            az     <= !running_next || count_next < 4;
-            thr    <= running_next && count_next >= 5;
-            strobe <= running_next && count_next == ROW_CYCLES - 1;
+            pre     <= !running_next;
+            restore <= running_next && count_next == 0;
+            hold    <= running_next && count_next >= 2;
+            clamp   <= !running_next || count_next < 2;
+            az      <= !running_next || count_next < 4;
+            thr     <= running_next && count_next >= 5;
+            strobe  <= running_next && count_next == ROW_CYCLES - 1;
         end
     end
 
     // Decision register
     // The strobe is high during k = 9 only, so its next edge is k = 0 of the
     // following row, where DEC is held by the latch through its precharge.
+    // READY and HIT are also cleared whenever the row counter is not running.
     always_ff @(posedge gated_clk or posedge pd) begin
         if (pd) begin
+            hit   <= 1'b0;
+            ready <= 1'b0;
+        end else if (!running) begin
             hit   <= 1'b0;
             ready <= 1'b0;
         end else if (strobe) begin

@@ -43,7 +43,7 @@ XMcc1 VBPC EN nc2 VSS sg13_lv_nmos w=0.5u l=0.13u
 XMck nc2 VFB nc1 VSS sg13_lv_nmos w=2u l=0.5u
 XMcn1 nc1 VBN VSS VSS sg13_lv_nmos w=1u l=2u
 XMoffc VBPC EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XCvbpc VDD VBPC cap_cmim w=10u l=10u
+XCvbpc VDD VBPC cap_cmim w=14u l=14u
 
 * VFB, feedback PMOS gate, a replica of the preamplifier input at 1.5 uA
 * The replica has the input device's length and 60% of its current density, so VFB sits
@@ -52,7 +52,7 @@ XCvbpc VDD VBPC cap_cmim w=10u l=10u
 * 0.17 to 0.25 V at ss_cold, for 1 fA to 10 pA.
 XMfp nf1 VBP VDD VDD sg13_lv_pmos w=6u l=2u
 XMfc VFB EN_B nf1 VDD sg13_lv_pmos w=0.5u l=0.13u
-XMfd VFB VFB VSS VSS sg13_lv_nmos w=0.3u l=1u
+XMfd VFB VFB VSS VSS sg13_lv_nmos w=0.36u l=2u
 XMofff VFB EN_B VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XCvfb VFB VSS cap_cmim w=12u l=12u
 

@@ -1,7 +1,7 @@
 * PopHit phase drivers
 
-.subckt pophit_drivers VDD VSS BIAS_EN_D PRE_D CLAMP_D AZ_D THR_D STROBE_D
-+ EN EN_B PRE PRE_B CLAMP CLAMP_B AZ AZ_B THR THR_B STROBE STROBE_B
+.subckt pophit_drivers VDD VSS BIAS_EN_D PRE_D RESTORE_D HOLD_D CLAMP_D AZ_D THR_D STROBE_D
++ EN EN_B PRE PRE_B RESTORE RESTORE_B WAKE WAKE_B CLAMP CLAMP_B AZ AZ_B THR THR_B STROBE STROBE_B
 
 * The complement is one inverter from the input and the true phase two, so the
 * true phase lags by one small inverter (about 70 ps).
@@ -21,6 +21,22 @@ XMN_pre_n pre_n PRE_D VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMP_pre_n pre_n PRE_D VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMN_pre PRE pre_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMP_pre PRE pre_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+
+* restore
+XMN_restore_b RESTORE_B RESTORE_D VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMP_restore_b RESTORE_B RESTORE_D VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XMN_restore_n restore_n RESTORE_D VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMP_restore_n restore_n RESTORE_D VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XMN_restore RESTORE restore_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMP_restore RESTORE restore_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+
+* wake, high while neither restore nor hold is, as a NOR of the two
+XMN_wake_r WAKE RESTORE_D VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMN_wake_h WAKE HOLD_D VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMP_wake_r wake_p RESTORE_D VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XMP_wake_h WAKE HOLD_D wake_p VDD sg13_lv_pmos w=1.2u l=0.13u
+XMN_wake_b WAKE_B WAKE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMP_wake_b WAKE_B WAKE VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 
 * clamp
 XMN_clamp_b CLAMP_B CLAMP_D VSS VSS sg13_lv_nmos w=0.3u l=0.13u

@@ -1,6 +1,6 @@
-* PopHit preamplifier: common source with PMOS feedback and reset switch
+* PopHit preamplifier: common source with a switched PMOS feedback that restores it every row
 
-.subckt pophit_preamp VDD VSS IN OUT PRE PRE_B EN EN_B VBN VBP VBPC VFB VBPL FB
+.subckt pophit_preamp VDD VSS IN OUT PRE PRE_B EN EN_B VBN VBP VBPC VFB VBPL FB RESTORE RESTORE_B WAKE WAKE_B
 
 * cascoded load, 5 uA
 * The load is five 4/2 um fingers like the VBPL diode, because one wide device runs
@@ -9,19 +9,46 @@
 * would change with VDD and move the load current.
 XMload nb VBPL VDD VDD sg13_lv_pmos w=20u l=2u ng=5
 XMcut nb2 EN_B nb VDD sg13_lv_pmos w=2u l=0.13u
-XMcas OUT VBPC nb2 VDD sg13_lv_pmos w=10u l=0.5u
+XMcas OUT VBPC nb2 VDD sg13_lv_pmos w=5u l=0.3u
 
 * input device, gm/ID near 8 for 40 uS with a 4 fF gate and A_v about 30
 XMin OUT IN VSS VSS sg13_lv_nmos w=0.6u l=1u
 
-* feedback and reset
-* The feedback PMOS is minimum width and 2 um long, so its current at Vsg = 0 stays
-* near 25 pA at ff_hot, and its well sits on the FB side of the loop.
-* The reset switch is minimum width for little charge on IN at the pre fall, and
-* 0.3 um long so that it still conducts at ss_cold with IN near 0.5 V.
-* Both take OUT through the FB port, which the channel ties to OUT, so the loops
-* testbench can open the loop there without touching this netlist.
-XMfb IN VFB FB FB sg13_lv_pmos w=0.15u l=2u
+* output clamp, off below about 0.95 V at tt
+* A saturating hit would take OUT to VDD, where the load and its cascode leave
+* saturation and kick VBPL and VBPC enough to move the next rows' operating point.
+* The clamp takes the load current instead, from VBPC + |VTP| up.
+XMclp OUT VBPC VSS OUT sg13_lv_pmos w=1u l=0.3u
+
+* feedback PMOS, in its own N-well on FB
+* Its gate fg is on VSS during restore (k = 0), on FB during hold (k = 1 to 9) and on
+* VFB during wake-up. Minimum width and 2 um long, so its current at Vsg = 0 stays
+* near 25 pA at ff_hot. FB is OUT in the channel; the loops testbench opens the loop there.
+XMfb IN fg FB FB sg13_lv_pmos w=0.45u l=0.3u
+
+* dummy on IN, half the feedback PMOS's gate, in the same well
+* Its gate moves the other way at the end of restore, so its channel takes back
+* the charge that the feedback channel releases into IN.
+XMdum IN dg IN FB sg13_lv_pmos w=0.225u l=0.26u
+
+* feedback gate switches
+* The pull-up runs from FB, so the gate never sits above OUT and nothing over IN
+* is driven from VDD. Its PMOS and the dummy's share the FB well. In wake-up both
+* halves are off and the gate sits on VFB as in the slow loop.
+XMgp fg RESTORE FB FB sg13_lv_pmos w=0.15u l=0.3u
+XMgn fg RESTORE VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XMgv fg WAKE VFB VSS sg13_lv_nmos w=0.3u l=0.13u
+XMgk fg WAKE_B fg VSS sg13_lv_nmos w=0.15u l=0.13u
+
+* dummy gate: FB during restore, VSS otherwise
+* The long pull-down makes the dummy turn on about a nanosecond after fg has
+* risen, so it takes its charge once the feedback PMOS is off.
+XMdp dg RESTORE_B FB FB sg13_lv_pmos w=0.3u l=0.3u
+XMdn dg RESTORE_B VSS VSS sg13_lv_nmos w=0.15u l=2u
+
+* power-down and early wake-up reset
+* Minimum width for little charge on IN at the pre fall, and 0.3 um long so that it
+* still conducts at ss_cold with IN near 0.5 V.
 XMrst IN PRE FB VSS sg13_lv_nmos w=0.15u l=0.3u
 
 .ends pophit_preamp
