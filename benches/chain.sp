@@ -11,7 +11,7 @@ PopHit whole channel with the sequencer: wake-up, rows of 0 to 16400 e-, power-d
 .include ../spice/drivers.sp
 .include sequencer_cosim.inc
 
-.param vth_v = 0.27
+.param vth_v = 0.18
 .param q_e = 1.602e-19
 .param t_edge = 150p
 

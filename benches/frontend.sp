@@ -1,6 +1,6 @@
 PopHit front end: charge gain, threshold step, restore pedestal and drift at NC
 
-.param ten=10n trow=1510n
+.param ten=10n trow=3010n
 .param qhit=57.68e-18 tq=5n
 
 .include spice/bias.sp
@@ -14,7 +14,7 @@ PopHit front end: charge gain, threshold step, restore pedestal and drift at NC
 Vvdd vdd 0 {vdd}
 Ibias 0 ibias pwl(0 0 {ten} 0 {ten+150p} 1u)
 * VTH is held at 0 V in the first row, so that row gives the preamplifier's own drift
-Vvth vth_s 0 pwl(0 0 {trow+105n} 0 {trow+105.2n} 0.27)
+Vvth vth_s 0 pwl(0 0 {trow+105n} 0 {trow+105.2n} 0.18)
 Rvth vth_s vth 5k
 
 * phases, each through 2 kohm with 150 ps edges
@@ -67,25 +67,25 @@ xdisc vdd 0 nc nr o2p o2n az azb vbn vbp en enb rst pophit_disc_core
 .control
 set num_threads=1
 save v(nc) v(in) v(out) v(vref) i(Vvdd)
-tran 0.1n 1.81u
+tran 0.1n 3.31u
 
 * row 1 without threshold, row 2 with it, row 3 with it and the hit
-meas tran nc_1a find v(nc) at=1559n
-meas tran nc_1b find v(nc) at=1599n
-meas tran nc_2a find v(nc) at=1659n
-meas tran nc_2b find v(nc) at=1699n
-meas tran nc_2c find v(nc) at=1664n
-meas tran nc_2d find v(nc) at=1699n
-meas tran nc_3c find v(nc) at=1764n
-meas tran nc_3d find v(nc) at=1799n
-meas tran vin_op find v(in) at=1654n
-meas tran vout_op find v(out) at=1654n
-meas tran nc_1r find v(nc) at=1550.5n
-meas tran nc_1s find v(nc) at=1599.5n
-meas tran out_restored find v(out) at=1619.8n
-meas tran out_azrel find v(out) at=1649.8n
-meas tran vref_op find v(vref) at=1654n
-meas tran idd avg i(Vvdd) from=1510n to=1610n
+meas tran nc_1a find v(nc) at=3059n
+meas tran nc_1b find v(nc) at=3099n
+meas tran nc_2a find v(nc) at=3159n
+meas tran nc_2b find v(nc) at=3199n
+meas tran nc_2c find v(nc) at=3164n
+meas tran nc_2d find v(nc) at=3199n
+meas tran nc_3c find v(nc) at=3264n
+meas tran nc_3d find v(nc) at=3299n
+meas tran vin_op find v(in) at=3154n
+meas tran vout_op find v(out) at=3154n
+meas tran nc_1r find v(nc) at=3050.5n
+meas tran nc_1s find v(nc) at=3099.5n
+meas tran out_restored find v(out) at=3119.8n
+meas tran out_azrel find v(out) at=3149.8n
+meas tran vref_op find v(vref) at=3154n
+meas tran idd avg i(Vvdd) from=3010n to=3110n
 
 * step positive when NC falls
 * The pedestal is OUT at the az release against OUT at the end of restore, in

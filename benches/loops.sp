@@ -13,7 +13,7 @@ PopHit loops: preamplifier slow feedback, its reset and restore modes, stage 2 a
 * supplies and references
 Vvdd vdd 0 {vdd}
 Ibias 0 ibias 1u
-Vvth vth_s 0 0.27
+Vvth vth_s 0 0.18
 Rvth vth_s vth 5k
 
 * static phases through 2 kohm: hold (feedback gate on OUT, k = 2 to 9), reset with
@@ -29,8 +29,10 @@ Vwake wake_s 0 {vdd*pre_on}
 Vwakeb wakeb_s 0 {vdd*(1-pre_on)}
 Vcl cl_s 0 {vdd*clamped}
 Vclb clb_s 0 {vdd*(1-clamped)}
-Vaz az_s 0 {vdd*clamped}
-Vazb azb_s 0 {vdd*(1-clamped)}
+* az stays on, as in k = 2 and 3 of hold, because with it open the core's floating
+* stage-2 inputs leave the extracted netlist without an operating point at ss_cold
+Vaz az_s 0 {vdd}
+Vazb azb_s 0 0
 Vthr thr_s 0 0
 Vthrb thrb_s 0 {vdd}
 Ren en_s en 2k
@@ -70,6 +72,19 @@ Iinj 0 fb dc 0 ac {iac}
 * With both loops in one netlist, gmin stepping fails at ss_cold and the transient
 * fallback leaves IN unsettled, so source stepping gets more steps.
 .options gmin=1e-15 itl1=2000 srcsteps=50
+* In hold the loop's only DC path at ss_cold is a few femtoamperes through the
+* feedback PMOS, and with the extracted core ngspice finds no operating point. A
+* 1 Tohm holder ties IN to its restore level, found first. Its 1 pS is a tenth of
+* the feedback PMOS's conductance at tt and outside the loop, so it only lowers the
+* hold loop's gain below a few hundred hertz.
+.param in_guess=0.47
+Rhold in in_level 1t
+Vhold in_level 0 {in_guess}
+
+* NC and NR float in hold with the clamp open, so 1 Tohm holders to VREF give them a
+* DC level. Their pole near 1.5 Hz lies far below every loop's crossover.
+Rhold_nc nc vref 1t
+Rhold_nr nr vref 1t
 
 
 * Stage 2 auto-zero loop, rebuilt from stage 1, the C1 pair, stage 2, the
@@ -130,6 +145,15 @@ XMaz_p2 az_i2p az_azb az_gn az_vdd sg13_lv_pmos w=0.6u l=0.13u
 
 .control
 set num_threads=1
+
+* restore state's operating point, the starting guess for hold
+alterparam restore_on=1
+reset
+op
+let in_restore = v(in)
+alterparam in_guess = $&in_restore
+alterparam restore_on=0
+destroy all
 
 * slow feedback loop in hold, PRE low
 alterparam pre_on=0

@@ -43,7 +43,7 @@ XMcc1 VBPC EN nc2 VSS sg13_lv_nmos w=0.5u l=0.13u
 XMck nc2 VFB nc1 VSS sg13_lv_nmos w=2u l=0.5u
 XMcn1 nc1 VBN VSS VSS sg13_lv_nmos w=1u l=2u
 XMoffc VBPC EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XCvbpc VDD VBPC cap_cmim w=14u l=14u
+XCvbpc VDD VBPC cap_cmim w=20u l=20u
 
 * VFB, feedback PMOS gate, a replica of the preamplifier input at 1.5 uA
 * The replica has the input device's length and 60% of its current density, so VFB sits

@@ -18,7 +18,7 @@ XMin OUT IN VSS VSS sg13_lv_nmos w=0.6u l=1u
 * A saturating hit would take OUT to VDD, where the load and its cascode leave
 * saturation and kick VBPL and VBPC enough to move the next rows' operating point.
 * The clamp takes the load current instead, from VBPC + |VTP| up.
-XMclp OUT VBPC VSS OUT sg13_lv_pmos w=1u l=0.3u
+XMclp OUT VBPC VSS OUT sg13_lv_pmos w=4u l=0.3u
 
 * feedback PMOS, in its own N-well on FB
 * Its gate fg is on VSS during restore (k = 0), on FB during hold (k = 1 to 9) and on
@@ -29,7 +29,7 @@ XMfb IN fg FB FB sg13_lv_pmos w=0.45u l=0.3u
 * dummy on IN, half the feedback PMOS's gate, in the same well
 * Its gate moves the other way at the end of restore, so its channel takes back
 * the charge that the feedback channel releases into IN.
-XMdum IN dg IN FB sg13_lv_pmos w=0.225u l=0.26u
+XMdum IN dg IN FB sg13_lv_pmos w=0.225u l=0.3u
 
 * feedback gate switches
 * The pull-up runs from FB, so the gate never sits above OUT and nothing over IN
