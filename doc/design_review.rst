@@ -77,8 +77,11 @@ row or run of this project that covers the finding, or says plainly that nothing
    * - DR-9
      - low
      - A gain of 150 uV/e- implies C_NC of about 107 fF, so VTH = 0.20 V gives 15 mV, not 20.
-     - VTH about 0.27 V for 20 mV, one C_NC in both formulas.
-     - Bench frontend prints the threshold step at NC beside the gain.
+     - VTH about 0.27 V for 20 mV, one C_NC in both formulas. With the per-row restore the charge
+       gain fell to 69 to 85 uV/e-, and VTH is now 0.18 V, which gives a 13 mV step and puts the
+       50% point near 180 e-, midway between 0 and 360 e-.
+     - Bench frontend prints the threshold step at NC beside the gain, held to 10 to 16 mV by the
+       project's row threshold_step.
    * - DR-10
      - low
      - Charge counts from the az release at 40 ns to about 65 ns, so a lone channel is live for
@@ -91,3 +94,102 @@ row or run of this project that covers the finding, or says plainly that nothing
        with 37 to 51 degrees of phase margin, and no bench measured it.
      - The loops bench measures the reset-mode loop, held to at least 45 degrees.
      - Row reset_stability (bench loops) at every corner.
+
+A second round was held on the first cut, after a scratch run of the chain bench showed a row
+depending on the hits before it. The architecture was revised to restore the preamplifier in every
+row through its feedback PMOS, and two more readers checked the revision. The findings below are
+that round's, each with the fix that went into the design. Where the design departs from the
+revised plan, the fix column says so and gives the reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-12
+     - high
+     - A 360 e- row directly after 1640 e- kept +1.08 mV at NC at ss_cold, because the weak-inversion
+       feedback bled a hit off over the following rows. The chain put an empty row between hits.
+     - The feedback PMOS restores IN and OUT in k = 0 of every row (gate on VSS) and holds still
+       from k = 2 (gate on OUT). The chain now runs 360 e- after 1640, 360 and 16400 e-, and 0 e-
+       after 1640 e-, with each row's margin from the az release printed.
+     - Rows decisions, decisions_typical and decisions_mismatch (bench chain). The worst 360 e-
+       margin is 9.2 mV at ff_hot, with 14.1 mV after 16400 e- at ss_cold.
+   * - DR-13
+     - medium
+     - With PD low at power-up the flip-flops start anywhere, so READY could be high at once.
+     - PD must be high while VDD and VDDD rise (README port table). A count past its end wraps to
+       zero at the next edge, and READY and HIT are cleared whenever the row counter is not running.
+     - tb/sequencer_tb.sv (make test): PD high from time zero with every output known and READY
+       low until the first row ends, and forced counts of 13 (rows) and 400 (wake-up) back to
+       correct phases within one row.
+   * - DR-14
+     - low
+     - The fake-hit figure needs the noise at NC, not the discriminator's alone.
+     - The model sums the discriminator, preamplifier, clamp and reset noise at NC.
+     - Not yet covered: the model is not built.
+   * - DR-15
+     - high
+     - At ss_cold the restore is weakest, and after a saturating hit OUT must be back within 1 mV
+       by the end of k = 0.
+     - The feedback PMOS is 0.45/0.3 um, about 140 kohm in restore at ss_cold. A 4 um PMOS clamps OUT
+       from VBPC + VTP up, so a saturating hit no longer drives the load out of saturation, and
+       VBPC has 600 fF. OUT ends restore 1.15 mV off at ss_cold, against 1 mV.
+     - Row restore_recovery (bench chain), unmet and pending with its attempts. The 360 e- row
+       after 16400 e- decides right at every corner.
+   * - DR-16
+     - high
+     - A positive restore pedestal raises the feedback current at ff_hot and eats the hit.
+     - The gate is tied to OUT in hold, and a half-size dummy trims the net pedestal. The first
+       try left 28 to 48 mV at tt and ss_cold, because the feedback gate drew its charge from OUT
+       while the loop was still closed. The gate now sits on VFB in k = 1, which charges it near
+       OUT from the bias line, before hold ties it to OUT at k = 2. This departs from the plan,
+       which tied the gate to OUT from k = 1.
+     - Rows restore_pedestal (at most 10 mV, worst 6.8 mV at ss_cold) and zero_charge_drift (at
+       most 2 mV, worst 1.2 mV at tt), bench frontend.
+   * - DR-17
+     - medium
+     - The preamplifier settles more slowly than k = 1 with NC clamped, so a pedestal leaks past
+       the clamp release.
+     - Covered by the pedestal and drift bounds. Stage 1 of the extracted core is slower than the
+       schematic's (o1 carries 15 fF of wiring), and its recovery after a saturating hit is
+       helped by an equalizer across its outputs in k = 0.
+     - Rows restore_pedestal and zero_charge_drift (bench frontend), decisions (bench chain).
+   * - DR-18
+     - high
+     - A 16400 e- hit collapsed OUT to 0.11 V before its own strobe and latched the preamplifier
+       low through the next row.
+     - With the gate on OUT in hold the feedback current cannot grow, and the restore clears
+       the hit at k = 0. The output clamp stops OUT at about 0.95 V.
+     - Bench chain: the 16400 e- row and the 360 e- row after it decide right at every corner.
+   * - DR-19
+     - high
+     - A reset PMOS with its gate at VDD would couple a supply step into IN.
+     - No gate over IN is driven from VDD. The feedback gate moves between VSS, VFB and OUT, and
+       the dummy's between OUT and VSS, both through switches on OUT or VSS.
+     - Row supply_step (bench supply), worst 0.86 mV at ss_cold.
+   * - DR-20
+     - medium
+     - A gate step from VFB to OUT puts charge on IN every row.
+     - The VFB replica is now 0.36/2 um, which tracks the restore level within about 4 mV at
+       every corner, so the step at the start of hold is small. An NMOS dummy on WAKE_B takes
+       back the VFB switch's charge on the gate.
+     - Rows restore_pedestal and zero_charge_drift (bench frontend).
+   * - DR-21
+     - medium
+     - The switched overlaps raise C_f above 0.5 fF and cut the gain.
+     - C_f measured in hold at tt is 1.06 fF, C_IN 9.4 fF with the diode. The sizing script
+       (sizing/size_preamp.py) uses both and predicts 87 uV/e- at NC at tt.
+     - Row charge_gain (bench frontend), worst 69.4 uV/e- at ff_hot against 60.
+   * - DR-22
+     - medium
+     - With a separate reset, the feedback PMOS would no longer hold the operating point.
+     - The feedback PMOS is the restore. PRE now closes in power-down and through the whole
+       wake-up, not only its first 50 cycles, so the first row's restore starts from IN = OUT.
+       This departs from the plan, which released PRE after 50 cycles and left the gate on VFB.
+     - Row reset_stability (bench loops) covers PRE and the restore state, worst 83.1 deg at
+       tt. Row startup (bench startup), worst 0.52 mV at tt.

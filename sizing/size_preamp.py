@@ -18,22 +18,28 @@ INPUT_L = 1.0
 INPUT_GM_ID = 8.0
 LOAD_L = 2.0
 LOAD_UNIT_W = 4.0
-CASCODE_L = 0.5
-CASCODE_W = 10.0
+CASCODE_L = 0.3
+CASCODE_W = 5.0
 
 C_DIODE = 4e-15
-C_SWITCHES = 0.3e-15
-# gate-drain overlap of the input device, and the feedback PMOS drain in its well
-# plus the reset switch, both read from an .ac run of the schematic at tt
+# IN's capacitance to OUT and to the rest in hold, read from an .ac run of the
+# schematic at tt with IN and OUT driven in turn. C_f is 1.06 fF, not the 0.4 fF
+# of a bare input device, because in hold the feedback PMOS's gate sits on OUT,
+# so its overlap on IN joins C_f, and IN's P+ diffusions (the feedback drain and the
+# dummy's source and drain) sit in the OUT-tied well. The dummy's channel, on
+# through hold, is most of the other 5.4 fF.
+C_F_HOLD = 1.06e-15
+C_IN_DEVICES_HOLD = 5.38e-15
 C_OVERLAP_PER_UM = 0.36e-15
-C_FEEDBACK_DEVICES = 0.24e-15
 
 C_CL = 80e-15
 C_NC = 107e-15
 C_OUT = 10e-15
 # leakage and gate current that the feedback PMOS carries at tt
 I_FEEDBACK = 1e-12
-R_RESET = 30e3
+# feedback PMOS 0.45/0.3 um in restore at ss_cold, scaled from a DC run of a
+# 0.5/0.3 um device at Vsg = 0.5 V (125 kohm)
+R_RESTORE = 140e3
 
 
 def charge_gain(a_v, c_in, c_f, c_cl, c_nc):
@@ -97,8 +103,10 @@ def main():
     print(f"cascode PMOS: W = {CASCODE_W:g} um, L = {CASCODE_L:g} um, gm/ID = {cascode['gm_id']:.1f}, "
           f"Vsg = {cascode['vgs']:.3f} V, VBPC at most VDD - {cascode['vgs'] + 0.15:.2f} V")
 
-    c_in = C_DIODE + c_gate + C_SWITCHES
-    c_f = C_OVERLAP_PER_UM * width + C_FEEDBACK_DEVICES
+    c_in = C_DIODE + C_IN_DEVICES_HOLD
+    c_f = C_F_HOLD
+    print(f"input device alone: Cgg = {c_gate * 1e15:.2f} fF, overlap into C_f "
+          f"{C_OVERLAP_PER_UM * width * 1e15:.2f} fF")
     gain = charge_gain(a_v, c_in, c_f, C_CL, C_NC)
     gain_out = gain * C_NC / C_CL
     print(f"C_IN = {c_in * 1e15:.2f} fF, C_f = {c_f * 1e15:.2f} fF, Miller (1 + A_v) C_f = "
@@ -113,9 +121,9 @@ def main():
     unity = slow_loop_unity(a_v, g_feedback, c_in + c_f)
     print(f"slow loop: g_f = {g_feedback * 1e12:.0f} pS, unity gain near {unity / 1e3:.1f} kHz, "
           f"one pole, phase margin near 90 deg")
-    unity, margin = reset_phase_margin(gm, C_CL + C_OUT, R_RESET, c_in + c_f)
-    print(f"reset loop: unity gain {unity / 1e6:.0f} MHz, switch {R_RESET / 1e3:.0f} kohm, "
-          f"phase margin {margin:.0f} deg")
+    unity, margin = reset_phase_margin(gm, C_CL + C_OUT, R_RESTORE, c_in + c_f)
+    print(f"restore loop: unity gain {unity / 1e6:.0f} MHz, feedback PMOS {R_RESTORE / 1e3:.0f} kohm "
+          f"at ss_cold, phase margin {margin:.0f} deg")
     return 0
 
 

@@ -2,108 +2,131 @@
 
 PopHit is a pixel channel for a monolithic particle-tracking sensor on IHP SG13G2. It turns the
 charge collected on a 4 fF N-well diode into a binary hit once per 100 ns row at a 100 MHz clock,
-and powers down between beam spills with a defined wake-up. A common-source preamplifier with slow
-PMOS feedback drives a clamp that performs in-pixel double sampling. The threshold is injected as
-charge from the VTH pin, and a two-stage auto-zeroed discriminator (output offset storage, then
-input offset storage) with a StrongARM latch decides at the end of every row. A SystemVerilog
-sequencer runs the wake-up and the row phases and registers the decision.
+and powers down between beam spills with a defined wake-up. A common-source preamplifier drives a
+clamp that performs in-pixel double sampling. Its PMOS feedback restores it at the start of every
+row and holds still for the rest of it, so a row never depends on the hits before it. The
+threshold is injected as charge from the VTH pin, and a two-stage auto-zeroed discriminator
+(output offset storage, then input offset storage) with a StrongARM latch decides at the end of
+every row. A SystemVerilog sequencer runs the wake-up and the row phases and registers the
+decision.
 
 ```
   IN --> preamp --OUT--> C_CL --NC--+--> stage 1 --> C1 (OOS) --> stage 2 (IOS) --> StrongARM --DEC--+
-          ^ pre                     |                                                ^ strobe         |
-          |              VTH -- C_T +     NR -- C_R (reference side)                                  v
-  IBIAS --> bias (mirror, VREF)          clamp: NC, NR to VREF        CLK, PD --> sequencer --> HIT, READY
+        ^ pre, restore              |                                                ^ strobe         |
+        |                VTH -- C_T +     NR -- C_R (reference side)                                  v
+  IBIAS --> bias (mirror, VREF, VFB)      clamp: NC, NR to VREF        CLK, PD --> sequencer --> HIT, READY
 ```
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | Channel supply, 1.08 to 1.32 V; VSS is also the substrate |
+| VDDD | supply | Sequencer supply, the same domain as VDD, within 50 mV of it |
+| IN | analog | N-well side of the collection diode |
+| IBIAS | analog input | 1 uA into the pin; the source must be off in power-down, when the pin is parked at VSS |
+| VTH | analog input | Threshold voltage, DC, 0.18 V for every corner (a 13 mV step at NC) |
+| CLK | input | 100 MHz clock |
+| PD | input | Power-down, active high, asynchronous. It must be high while VDD and VDDD rise, and may fall only once both are in range, because the channel has no power-on reset of its own |
+| HIT | output | Decision of the last row, registered; 0 while READY is low |
+| READY | output | High once the first decision after wake-up is registered |
+
+## Row timing
+
+A row is ten 10 ns cycles, k = 0 to 9, with edges on CLK rising. PD's fall is synchronised by
+two flip-flops, bias_en rises, and the first row starts 300 cycles later, with PRE holding the
+preamplifier until then. READY rises with the first registered decision, 3.12 us after the release.
+
+| k | Feedback gate | Clamp | az | thr | Strobe | Event |
+|---|---|---|---|---|---|---|
+| 0 | VSS (restore) | 1 | 1 | 0 | 0 | IN and OUT restored, stage 1's outputs equalised, HIT registers the last row |
+| 1 | VFB | 1 | 1 | 0 | 0 | the gate is charged near OUT from the bias line |
+| 2-3 | OUT (hold) | 0 | 1 | 0 | 0 | clamp release, stored by stage 2's auto-zero |
+| 4 | OUT | 0 | 0 | 0 | 0 | az release, the window opens |
+| 5-8 | OUT | 0 | 0 | 1 | 0 | threshold applied at 50 ns; the benches inject charge from 55 to 60 ns |
+| 9 | OUT | 0 | 0 | 1 | 1 | the StrongARM decides at 90 ns |
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/pophit.toml` on 2026-12-20, on the
-schematic netlists (no block is drawn or extracted yet), at tt (1.2 V, 27 C), ss_cold (ss, 1.08 V,
+Every figure below comes from one `signoff run signoff/pophit.toml` and one `signoff run
+signoff/pophit_core.toml` of this design on 2026-12-20, at tt (1.2 V, 27 C), ss_cold (ss, 1.08 V,
 -20 C) and ff_hot (ff, 1.32 V, 85 C), with fixed-seed mismatch samples at tt where a row asks for
-them. Its verdict was SIGNOFF OPEN: every row that has a bench is met, and the rows of the model,
-the sequencer's logic benches and its flow are pending because those parts are not built.
+them. The discriminator core is simulated as extracted from its layout in every bench that
+includes it, and the other blocks as schematics. The channel's verdict is SIGNOFF OPEN: the rows
+of the model, the sequencer's logic benches and its flow are pending because those parts are not
+built, and restore_recovery is unmet.
 
 | Row | Limit | Worst | At | Status |
 |---|---|---|---|---|
 | decisions_typical, wrong decisions at tt, first rows after wake-up included | 0 | 0 | tt | met |
-| decisions, wrong decisions at one VTH (0.27 V) | 0 | 0 | every corner | met |
+| decisions, wrong decisions at one VTH (0.18 V) | 0 | 0 | every corner | met |
 | decisions_mismatch | 0 | 0 | 10 samples at tt | met |
-| charge_gain at NC | at least 60 uV/e- | 119.3 uV/e- | ff_hot | met |
+| charge_gain at NC | at least 60 uV/e- | 69.4 uV/e- | ff_hot | met |
 | wakeup, PD release to READY | at most 5 us | 3.115 us | every corner | met |
-| offset_after_az, sigma | at most 1.5 mV | 0.477 mV | 30 samples at tt | met |
-| offset_before_az, sigma (reported) | none | 2.93 mV | 30 samples at tt | reported |
-| noise, input-referred, .noise estimate with sampled kT/C | at most 0.6 mV rms | 0.391 mV rms | ff_hot | met |
-| noise_stretch | at most 0.3 mV rms | 0.391 mV rms | ff_hot | stretch, unmet |
-| supply_step, threshold shift for 20 mV | at most 2 mV | 1.33 mV | ss_cold | met |
-| average_current on VDD at 100 MHz | at most 24 uA | 21.06 uA | tt | met |
-| powerdown_current on VDD | at most 200 nA | 54.6 nA | ff_hot | met |
-| preamp_stability, phase margin | at least 60 deg | 94.2 deg | ff_hot | met |
-| reset_stability, phase margin | at least 45 deg | 88.5 deg | ss_cold | met |
-| autozero_stability, phase margin | at least 60 deg | 80.4 deg | ss_cold | met |
-| startup, drift over the first row | at most 1 mV | 0.437 mV | ss_cold | met |
+| offset_after_az, sigma | at most 1.5 mV | 0.712 mV | 30 samples at tt | met |
+| offset_before_az, sigma (reported) | none | 2.92 mV | 30 samples at tt | reported |
+| noise, input-referred, .noise estimate with sampled kT/C | at most 0.6 mV rms | 0.374 mV rms | ff_hot | met |
+| noise_stretch | at most 0.3 mV rms | 0.374 mV rms | ff_hot | stretch, unmet |
+| supply_step, threshold shift for 20 mV | at most 2 mV | 0.859 mV | ss_cold | met |
+| average_current on VDD at 100 MHz | at most 24 uA | 22.3 uA | tt | met |
+| powerdown_current on VDD | at most 200 nA | 65.3 nA | ff_hot | met |
+| preamp_stability, phase margin | at least 60 deg | 83.1 deg | tt | met |
+| reset_stability, phase margin (PRE and restore) | at least 45 deg | 83.1 deg | tt | met |
+| autozero_stability, phase margin | at least 60 deg | 78.8 deg | ss_cold | met |
+| startup, drift over the first row | at most 1 mV | 0.520 mV | tt | met |
+| restore_pedestal (project row) | within 10 mV | 6.80 mV | ss_cold | met |
+| zero_charge_drift (project row) | within 2 mV | -1.20 mV | tt | met |
+| threshold_step (project row) | 10 to 16 mV | 12.8 mV | ff_hot | met |
+| restore_recovery after 16400 e- (project row) | at most 1 mV at ss_cold | 1.15 mV | ss_cold | unmet, pending |
 | model_agreement, fake_hit | at most 10 %, 1e-6 | | | pending, no model yet |
 | logic_bench, logic_reset | 0, 0 | | | pending, no sign-off bench yet |
 | flow_setup, flow_hold, flow_drc | 0 ns, 0 ns, 0 | | | pending, no flow yet |
+| pophit_core: DRC, LVS, extraction | 0 errors, match | 0, match | | met |
+| pophit_core: noise on the extracted core | at most 0.6 mV rms | 0.374 mV rms | ff_hot | met |
 
-In the same run the powerdown bench gave an IBIAS pin current of 4.2 nA at ff_hot, and 84.7 nA on
-VDD with VDDD 50 mV below VDD. The sequencer's own current on VDDD is not measured yet.
-`signoff/pending` lists everything that is not built or not met, with its reason.
+Both planted circuit faults (C_T at ten times its area, the dummy driven in step with the
+feedback PMOS) and the layout fault (a C1+ unit wired as C1-) are caught. The chain's smallest
+margin is 9.2 mV for 360 e- (ff_hot) and -10.2 mV for 0 e- (ff_hot), measured from the az
+release to the strobe. The drawn core is 55.6 by 76.8 um. `signoff/pending` lists everything that is
+not built or not met, with its reason. Each bench's run time is printed by
+`python3 tools/bench_times.py build/signoff/pophit/spec` after a run.
 
-The run took 3 min 7 s of wall time and 22.5 CPU minutes on 8 cores. Each ngspice run is one
-thread on a core of its own, so the time of a run, taken from the stamps of its log files by
-`tools/bench_times.py`, stands for its CPU time (the sum, 1362 s, agrees with the 22.5 minutes):
-
-| Bench | Runs | CPU s | Longest run s |
-|---|---|---|---|
-| chain | 13 | 722 | 59 |
-| offset | 30 | 227 | 9 |
-| supply | 3 | 180 | 61 |
-| startup | 3 | 135 | 47 |
-| frontend | 3 | 53 | 18 |
-| loops | 3 | 37 | 16 |
-| noise | 3 | 7 | 3 |
-| powerdown | 1 | 2 | 2 |
-| all | 59 | 1362 | |
-
-Times vary between runs on this machine. CI on a clean clone of the same design, build and tests
-included, took 5 min 34 s of wall time and 34.9 CPU minutes, with every bench about half as slow
-again. Both are inside the budget of 75 CPU minutes for a whole run.
-
-A known weakness is open. The preamplifier's feedback compresses large hits, and a 640 e- hit
-followed by two rows of 360 e- leaves the last one with no margin in a scratch run. The design
-notes describe it and the per-row reset that would fix it.
+Records too long for CI are make targets. `make crossings` runs every bench once at five
+crossings of the specification's ranges and writes doc/crossings.md. `make record-rows` runs a
+seeded random sequence of 200 rows through the whole channel at each corner and writes
+doc/rows_record.md.
 
 ## Set-up and use
 
-Two commands set up a fresh machine of the project's kind (Debian with the IHP SG13G2 kit under
-`$PDK_ROOT`, ngspice, Icarus Verilog and signoff already installed):
-
-```
-make setup     # Python packages the scripts and tests import
-make all       # gm/ID tables and the sequencer for ngspice's d_cosim
-```
-
-The main job runs the whole channel at the typical corner, sequencer included, and prints its
-decisions:
+The project runs on a machine of its kind: Debian with the IHP SG13G2 kit under `$PDK_ROOT`, and
+ngspice, Icarus Verilog, KLayout (with its Python module in `$PYTHON_EXE`), Magic, Netgen, Yosys,
+OpenROAD and signoff installed. Each target does its own set-up (the Python packages of
+requirements.txt, the sequencer for ngspice's d_cosim, the gm/ID tables and the core's layout), so
+a fresh clone needs two commands. The main job runs the whole channel at the typical corner,
+sequencer included, and prints its decisions:
 
 ```
 make run
 ```
 
-The tests:
+The tests (the sequencer's testbench and the Python tests):
 
 ```
 make test
 ```
 
+`make setup` and `make all` do the set-up and the build alone.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool installed on these machines. `signoff run
 signoff/pophit.toml` runs every bench at the typical, slow-cold and fast-hot corners and the
-mismatch samples, and holds each figure to the specification. Its last line is the verdict, and
-only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
-`signoff/pending` with its reason. CI (`.ci/run`) builds everything, runs the tests and then
-`signoff run` on every configuration in `signoff/`, and prints the pending list.
+mismatch samples, and holds each figure to the specification. `signoff run
+signoff/pophit_core.toml` judges the drawn discriminator core alone: DRC, LVS, extraction and its
+noise row. The last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that everything that failed is listed in `signoff/pending` with its reason. CI (`.ci/run`) checks
+the machine's tools, builds everything, runs the tests, then `signoff run` on every configuration
+in `signoff/`, and prints the pending list.
 
 ## Layout of the repository
 
@@ -112,9 +135,11 @@ only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed 
 | spice/ | one hand-written subcircuit a block |
 | benches/ | ngspice decks and command benches, one a group of rows |
 | rtl/ | the sequencer |
-| sizing/ | gm/ID tables and the sizing script of each block |
-| signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
-| tools/ | helper scripts for the documentation, such as the bench timing table |
-| tests/ | tests of the Python measurements and scripts |
-| doc/ | design review table and design notes |
 | tb/ | the sequencer's Icarus testbench |
+| layout/ | the gdstk script that draws the discriminator core, and its picture |
+| sizing/ | gm/ID and delay tables and the sizing script of each block |
+| signoff/ | the sign-off configurations, the copies of the locked limits and the pending list |
+| crossings/, records/ | configurations for the crossing runs and the row record, outside CI |
+| tools/ | scripts for the crossing runs, the row record and the bench timing table |
+| tests/ | tests of the Python measurements and scripts, their cases and the planted faults |
+| doc/ | design review table, design notes, crossing runs, row record and the core's layout |

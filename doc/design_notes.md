@@ -109,23 +109,11 @@ point fail outright, so they were not kept. The bench holds the channel in power
 before the first wake-up, and the power-down state sets every phase and resets the SR latch, so the
 start state does not reach the rows that are judged.
 
-## Open design concerns
+## Large hits (resolved by the per-row restore)
 
-**Large hits survive by saturation.** A 1640 e- hit lifts OUT to about 0.85 V some 15 ns after the
-charge, and then the feedback PMOS turns on hard and pulls OUT back. At the strobe NC - NR is about
--5 mV at tt and ff_hot, and HIT is 1 only because stage 2 is still saturated. The 0 e- row after it
-sits at -31 to -46 mV, and the 360 e- row after that keeps only +8.5 mV at ff_hot.
-
-**Pile-up after a large hit.** The feedback PMOS's current rises exponentially with OUT's
-excursion, so hits above about 500 e- reach the strobe at a similar, compressed level, and the tail
-of a hit drifts by about n U_T ln(t_strobe/t_clamp) per row afterwards (roughly 19, 9 and 6 mV at NC
-in the next three rows at tt). In a scratch copy of the chain bench with 0, 640, 0, 360 and 360 e-,
-the last row kept +0.10 mV at tt and -2.6 mV at ff_hot, and still registered a hit, with no margin.
-A longer feedback device does not help (L = 4 um has a lower threshold and carries more current at
-large swings; L = 8 um let the loop latch with OUT low after reset), and a continuous feedback
-cannot both hold a hit for 35 ns and clear it before the next clamp. A reset of the preamplifier
-once per row after the strobe is the likely fix. It changes the sequencer and the row timing, so it
-needs its own review.
+The first cut's continuous feedback compressed large hits and let each row depend on the ones
+before it: 640 e- followed by two rows of 360 e- left the last one with no margin, and a 16400 e-
+hit collapsed OUT before its own strobe. The per-row restore described below replaced it.
 
 ## Supply step
 
@@ -155,3 +143,112 @@ clamp's kT/C stay as they were. A step at 45 ns or 85 ns gave smaller shifts tha
 Two more failures were met on the way. Bias-line capacitors are limited by how fast their diodes
 can slew them at wake-up, not only by the small-signal time constant. And a cascode on a mirror line
 must keep the mirror device's Vds above Vdsat at every corner.
+
+## Per-row restore
+
+The feedback PMOS now restores IN and OUT in k = 0 of every row with its gate on VSS, sits on VFB
+in k = 1 and is tied to OUT from k = 2 to k = 9. Figures below are from `signoff sim` runs of the
+frontend and chain benches at the corner named. Until the core was drawn they used the
+schematic core, and afterwards the extracted one.
+
+**Restore too weak at 0.15/2 um.** The first cut's feedback device conducts about 1 Mohm with its
+gate on VSS at tt and 1.5 Mohm at ss_cold, so the restore loop barely settled in 10 ns and rows
+started up to 60 mV apart at OUT. A DC sweep of the kit model at Vsg = 0.5 V gave the on-resistance
+and the Vsg = 0 current of several sizes. The device is now 0.45/0.3 um (about 140 kohm at ss_cold,
+250 pA at Vsg = 0 at ff_hot).
+
+**Gate charge drawn from OUT.** With the gate pulled straight from VSS to OUT at the end of restore,
+the charge for the gate node came from OUT while the feedback PMOS was still on, so IN followed OUT
+down by up to 15 mV at ff_hot and the pedestal reached +110 mV. In k = 1 the gate now sits on
+VFB, which charges it from the bias line, and hold ties it to OUT only at k = 2. This took the
+pedestal to within 4 mV at every corner on that build.
+
+**Dummy switched while the feedback PMOS still conducted.** A dummy driven by RESTORE_B turned on
+at ss_cold before the slowly rising gate had turned the feedback PMOS off, so the still-closed loop
+refilled the charge that the dummy took, and its size barely moved the pedestal. Its pull-down is
+now 2 um long, so it turns on after the gate has risen. A dummy driven from the gate node itself
+sequenced correctly but added 7 fF to the gate node and was dropped.
+
+**Kick at the start of hold.** WAKE's edge coupled through the overlaps of the gate switches and
+pulled the gate 80 mV below OUT for a nanosecond, which dropped OUT by 36 to 40 mV at k = 2 and
+reached the window through stage 1's slow settling. The series PMOS that cut the pull-up in
+wake-up was removed (PRE holds the preamplifier then anyway), the switches were made small, and an
+NMOS dummy on WAKE_B takes back the VFB switch's charge. The kick is now about 8 mV at OUT at tt.
+
+**VFB off the restore level.** The VFB replica (0.24/1 um) sat 10 mV below OUT's restore level at
+tt, 8 mV above at ss_cold and 28 mV below at ff_hot. A DC sweep of replica sizes against the input
+device found 0.36/2 um, whose offset varies by under 1 mV over the corners.
+
+**First row after wake-up drifted at ff_hot.** With PRE released 50 cycles into wake-up, the first
+row's restore started 250 mV from its operating point at ss_cold and did not finish. PRE now
+holds the preamplifier until the first row. At ff_hot the feedback PMOS's 250 pA at Vsg = 0 makes
+hold a leaky integrator with a time constant near 50 ns, so any pedestal there drifts within the
+window, and the startup row read 2.0 to 2.6 mV. The dummy's length sets the balance:
+
+| Dummy (um) | Pedestal tt / ss_cold / ff_hot (mV) | Startup drift ff_hot (mV) | Result |
+|---|---|---|---|
+| 0.225/0.26 | -1.5 / 9.0 / -2.1 | 2.03 | startup missed |
+| 0.225/0.34 | 10.3 / 17.6 / 13.3 | 0.50 | pedestal missed |
+| 0.225/0.30 | 4.3 / 13.3 / 5.5 | 0.64 | kept; the ss_cold pedestal fell to 6.8 mV once the frontend bench waited 3 us for the bias |
+
+Releasing PRE one row early made the first-row drift worse (1.6 mV at tt), and a 15 ns restore
+did not change the ff_hot drift, so neither was kept.
+
+**Stage 1 saturated through the next row.** After 16400 e- one stage-1 output sat near VSS, and
+its bleed let it climb back at about 12 mV/ns, so it was still moving after the az release and the
+360 e- row after it decided 0 at every corner. A 0.3/0.13 um NMOS now shorts stage 1's outputs in
+k = 0 (port EQ of the core, driven by RESTORE).
+
+**Bias lines kicked by a saturating hit.** OUT at VDD took the load and its cascode out of
+saturation, which pushed VBPC up by 48 mV and VBPL by 8 mV, and the next rows' restore level and
+gain moved with them. A PMOS from OUT to VSS with its gate on VBPC now clamps OUT near 0.95 V, the
+cascode is 5/0.3 um instead of 10/0.5 um, and VBPC has 600 fF instead of 150 fF. Attempts on OUT's
+distance from its quiet-row level at the end of restore after 16400 e- (restore_recovery, 1 mV at
+ss_cold):
+
+| Attempt | Change | ss_cold | tt | ff_hot |
+|---|---|---|---|---|
+| 1 | clamp 1/0.3 um | 2.15 | 1.95 | 2.09 |
+| 2 | clamp 0.3/0.3 um | 4.07 | 4.06 | |
+| 3 | clamp 2/0.3 um | 1.42 | 1.20 | |
+| 4 | clamp 4/0.3 um | 1.22 | 1.04 | 1.43 |
+| 5 | clamp 4 um, VBPC 600 fF | 1.09 | 0.86 | 1.18 |
+| 6 | clamp 4 um, VBPC 1 pF | 1.51 | | |
+
+Attempt 5 is kept. The remaining error is the clamp's own gate charge on VBPC. The 360 e- row
+after 16400 e- decides right at every corner, with 14.1 mV of margin at ss_cold.
+
+**Margins read with the pre-az offset.** The chain first printed NC - NR at the strobe, which
+includes what the auto-zero removes. It now prints the change from the az release to the strobe.
+
+**Threshold centred.** The switched overlaps and the dummy raise C_f to 1.06 fF (measured in hold
+at tt), so the charge gain is 69 to 85 uV/e- instead of the 150 to 200 of the plan. At VTH = 0.27 V,
+360 e- kept only 4.4 mV at ff_hot against 15 mV for 0 e-. VTH is now 0.18 V, and the margins are
+9.2 to 14.3 mV for 360 e- and -10.2 to -11.8 mV for 0 e-.
+
+**Frontend bias settling.** With VBPC at 600 fF, the frontend bench's 1.5 us of bias settling was
+too short at ss_cold, and the drift read 15 mV. The bench now waits 3 us, as the wake-up does.
+
+**Hold state without an operating point.** In hold, IN's only DC path at ss_cold is a few fA
+through the feedback PMOS, and NC and NR float with the clamp open. With the extracted core ngspice
+found no operating point. The loops bench now ties IN to its restore level and NC and NR to VREF
+through 1 Tohm and keeps az on, as it is in k = 2 and 3.
+
+## Drawn core
+
+The discriminator core is drawn by layout/disc_core.py from the kit's PCells. Failures met:
+
+- The ntap's own buried layer clashed with the one the DRC deck derives under wells wider than
+  3 um (NBL.a). Wide wells now reach 1.3 um past their devices.
+- A Metal3 spine with one via was under the minimum area (M3.d). Spines are at least 0.8 um long.
+- The cmim PCell at 2 um draws a 1.26 um top plate (TM1.a). The script draws a 1.64 um plate over it.
+- Four 2.825 um C1 units were 1.75% short of the schematic's area in LVS. Units are now 2.85 um.
+- The first wiring put 74 fF on I2 and 55 fF on O1 and cut A1 A2 from 24 to 8. Local spines and
+  spaced tracks bring them to 17 and 15 fF.
+- The O2P track beside VBP and the AZ_B spine beside VBN gave a -22.8 mV preamplifier pedestal
+  through the shared bias lines. Bias tracks now run between supplies.
+- AZ_B coupled 0.34 fF to I2N and 0.04 fF to I2P. Symmetric shields fixed it.
+- The noise bench expected one C1 capacitor a side, and the extracted core has four units a side.
+  It now sums the units on each stage-2 input.
+- In the core's own configuration the noise row was not measured while the latch, its load, was
+  listed as a cell without a layout. The latch now comes in as a plain include there.
