@@ -4,7 +4,7 @@ PYTHON ?= python3
 IVERILOG ?= iverilog
 BUILD := build
 
-.PHONY: setup all sequencer tables sizing test run crossings layout
+.PHONY: setup all sequencer tables sizing test run crossings layout record-rows
 
 all: sequencer tables layout
 
@@ -75,3 +75,7 @@ run: setup all
 # Every bench once at each crossing of the specification's ranges, tabulated in doc/crossings.md
 crossings: setup all
 	$(PYTHON) tools/crossings.py
+
+# The whole channel through 200 seeded random rows at tt, ss_cold and ff_hot, recorded in doc/rows_record.md
+record-rows: setup all
+	$(PYTHON) tools/record_rows.py
