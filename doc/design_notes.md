@@ -234,6 +234,25 @@ through the feedback PMOS, and NC and NR float with the clamp open. With the ext
 found no operating point. The loops bench now ties IN to its restore level and NC and NR to VREF
 through 1 Tohm and keeps az on, as it is in k = 2 and 3.
 
+## Random rows
+
+`make record-rows` ran 200 rows of 0, 360, 1640 and 16400 e- from seed 1 through the whole channel
+with the extracted core, at tt, ss_cold and ff_hot (doc/rows_record.md has the run). Every row
+decided right at every corner. The smallest hit margin was 8.8 mV (ff_hot, 360 e- after 0 e-) and
+the largest miss margin -9.35 mV (ff_hot, 0 e- after 16400 e-). What came before a row moved its
+margin by at most about 2 mV, against up to 21 mV on the first cut.
+
+## Crossings
+
+`make crossings` ran every bench once at five crossings of the ranges (doc/crossings.md has the
+run, with the extracted core). Every run finished, every decision was right, and every row that
+holds at every corner was met. The project's rows were met too (pedestal 1.6 to 6.8 mV, drift
+-0.83 to -1.20 mV, threshold step 12.6 to 13.2 mV). Three figures stand out. OUT's distance from
+its quiet-row level after 16400 e- reads 2.64 mV at ff with slow passives, above the 1 mV that
+restore_recovery holds at ss_cold, and it is listed with that row. The average current reads
+25.2 uA there, against the 24 uA that the specification sets at tt alone. The discriminator noise
+misses the 0.3 mV stretch limit at three crossings.
+
 ## Drawn core
 
 The discriminator core is drawn by layout/disc_core.py from the kit's PCells. Failures met:
