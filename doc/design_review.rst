@@ -175,7 +175,7 @@ revised plan, the fix column says so and gives the reason.
    * - DR-20
      - medium
      - A gate step from VFB to OUT puts charge on IN every row.
-     - The VFB replica is now 0.36/2 um, which tracks the restore level within about 4 mV at
+     - The VFB replica is now 0.36/2 um, estimated to sit within about 4 mV of the restore level at
        every corner, so the step at the start of hold is small. An NMOS dummy on WAKE_B takes
        back the VFB switch's charge on the gate.
      - Rows restore_pedestal and zero_charge_drift (bench frontend).

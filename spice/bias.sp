@@ -37,7 +37,7 @@ XMoffl VBPL EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XCvbpl VDD VBPL cap_cmim w=24u l=24u
 
 * VBPC, cascode gate, 0.5 uA into a narrow diode, cascoded like VBPL
-* Vsg near 0.63 V leaves about 0.19 V across the load under the 0.41 V cascode.
+* Vsg near 0.63 V leaves about 0.19 V across the load under the cascode.
 XMcd VBPC VBPC VDD VDD sg13_lv_pmos w=0.2u l=2u
 XMcc1 VBPC EN nc2 VSS sg13_lv_nmos w=0.5u l=0.13u
 XMck nc2 VFB nc1 VSS sg13_lv_nmos w=2u l=0.5u
@@ -45,11 +45,10 @@ XMcn1 nc1 VBN VSS VSS sg13_lv_nmos w=1u l=2u
 XMoffc VBPC EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XCvbpc VDD VBPC cap_cmim w=20u l=20u
 
-* VFB, feedback PMOS gate, a replica of the preamplifier input at 1.5 uA
-* The replica has the input device's length and 60% of its current density, so VFB sits
-* 15 to 50 mV below IN (ss_cold to ff_hot). The feedback PMOS then stays in weak inversion
-* with a Vds that grows with the leakage: 2 to 5 mV at ff_hot, 0.05 to 0.11 V at tt and
-* 0.17 to 0.25 V at ss_cold, for 1 fA to 10 pA.
+* VFB, the feedback gate's level in k = 1, a replica of the preamplifier input at 1.5 uA
+* At 0.36/2 um the replica is estimated to sit 3 to 4 mV from the restore level of IN and
+* OUT at every corner, so the gate's step from VFB to OUT at the start of hold is small.
+* A replica with the input device's length moved 36 mV between ss_cold and ff_hot.
 XMfp nf1 VBP VDD VDD sg13_lv_pmos w=6u l=2u
 XMfc VFB EN_B nf1 VDD sg13_lv_pmos w=0.5u l=0.13u
 XMfd VFB VFB VSS VSS sg13_lv_nmos w=0.36u l=2u

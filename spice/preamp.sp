@@ -4,7 +4,8 @@
 
 * cascoded load, 5 uA
 * The load is five 4/2 um fingers like the VBPL diode, because one wide device runs
-* 20% low through the width effect. The cascode is short and wide for a Vsg near 0.41 V.
+* 20% low through the width effect. The cascode is 5/0.3 um, so its gate charge
+* moves VBPC little when OUT swings.
 * The power-down cut sits under the load, not at its source, because a drop there
 * would change with VDD and move the load current.
 XMload nb VBPL VDD VDD sg13_lv_pmos w=20u l=2u ng=5
@@ -21,9 +22,9 @@ XMin OUT IN VSS VSS sg13_lv_nmos w=0.6u l=1u
 XMclp OUT VBPC VSS OUT sg13_lv_pmos w=4u l=0.3u
 
 * feedback PMOS, in its own N-well on FB
-* Its gate fg is on VSS during restore (k = 0), on FB during hold (k = 1 to 9) and on
-* VFB during wake-up. Minimum width and 2 um long, so its current at Vsg = 0 stays
-* near 25 pA at ff_hot. FB is OUT in the channel; the loops testbench opens the loop there.
+* Its gate fg is on VSS in restore (k = 0), on VFB in k = 1 and on FB in hold (k = 2
+* to 9). At 0.45/0.3 um it gives about 140 kohm in restore at ss_cold and about 250 pA
+* at Vsg = 0 at ff_hot. FB is OUT in the channel; the loops testbench opens the loop there.
 XMfb IN fg FB FB sg13_lv_pmos w=0.45u l=0.3u
 
 * dummy on IN, half the feedback PMOS's gate, in the same well
@@ -33,8 +34,9 @@ XMdum IN dg IN FB sg13_lv_pmos w=0.225u l=0.3u
 
 * feedback gate switches
 * The pull-up runs from FB, so the gate never sits above OUT and nothing over IN
-* is driven from VDD. Its PMOS and the dummy's share the FB well. In wake-up both
-* halves are off and the gate sits on VFB as in the slow loop.
+* is driven from VDD. Its PMOS and the dummy's share the FB well. In k = 1 and in
+* wake-up the VFB switch charges the gate from the bias line rather than from OUT,
+* and XMgk takes back that switch's charge when it opens at the start of hold.
 XMgp fg RESTORE FB FB sg13_lv_pmos w=0.15u l=0.3u
 XMgn fg RESTORE VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XMgv fg WAKE VFB VSS sg13_lv_nmos w=0.3u l=0.13u
@@ -46,7 +48,7 @@ XMgk fg WAKE_B fg VSS sg13_lv_nmos w=0.15u l=0.13u
 XMdp dg RESTORE_B FB FB sg13_lv_pmos w=0.3u l=0.3u
 XMdn dg RESTORE_B VSS VSS sg13_lv_nmos w=0.15u l=2u
 
-* power-down and early wake-up reset
+* power-down and wake-up reset
 * Minimum width for little charge on IN at the pre fall, and 0.3 um long so that it
 * still conducts at ss_cold with IN near 0.5 V.
 XMrst IN PRE FB VSS sg13_lv_nmos w=0.15u l=0.3u

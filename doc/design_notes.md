@@ -177,7 +177,9 @@ NMOS dummy on WAKE_B takes back the VFB switch's charge. The kick is now about 8
 
 **VFB off the restore level.** The VFB replica (0.24/1 um) sat 10 mV below OUT's restore level at
 tt, 8 mV above at ss_cold and 28 mV below at ff_hot. A DC sweep of replica sizes against the input
-device found 0.36/2 um, whose offset varies by under 1 mV over the corners.
+device, combined with those in-circuit offsets, put a 0.36/2 um replica 3 to 4 mV from the restore
+level at every corner, and it was taken. The pedestal barely moved with it, so the VFB offset was
+not the main cause of the corner spread, and the later fixes below were still needed.
 
 **First row after wake-up drifted at ff_hot.** With PRE released 50 cycles into wake-up, the first
 row's restore started 250 mV from its operating point at ss_cold and did not finish. PRE now
