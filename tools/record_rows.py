@@ -13,6 +13,9 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from tools.crossings import git_state  # noqa: E402
+
 CONFIG = "records/pophit_records.toml"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 PARALLEL_RUNS = 3
@@ -220,17 +223,6 @@ def document(runs, corners, out, stamp):
         "They are a design check on the nominal circuit, without mismatch, and not a sign-off.",
     ]
     return "\n".join(lines) + "\n", problems
-
-
-def git_state():
-    def git(*args):
-        result = subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True)
-        return result.stdout.strip() if result.returncode == 0 else ""
-    commit = git("rev-parse", "--short", "HEAD")
-    if not commit:
-        return "outside a git checkout"
-    changed = git("status", "--porcelain", "--untracked-files=no").splitlines()
-    return f"commit {commit}" + (" with uncommitted changes" if changed else "")
 
 
 def stamp_text(runs, out, source):
