@@ -88,8 +88,27 @@ Both planted circuit faults (C_T at ten times its area, the dummy driven in step
 feedback PMOS) and the layout fault (a C1+ unit wired as C1-) are caught. The chain's smallest
 margin is 9.2 mV for 360 e- (ff_hot) and -10.2 mV for 0 e- (ff_hot), measured from the az
 release to the strobe. The drawn core is 55.6 by 76.8 um. `signoff/pending` lists everything that is
-not built or not met, with its reason. Each bench's run time is printed by
-`python3 tools/bench_times.py build/signoff/pophit/spec` after a run.
+not built or not met, with its reason.
+
+CI on a clean clone with an empty HOME (`.ci/run`, set-up, build, tests and both sign-off runs)
+took 7 min 3 s of wall time and 47.5 CPU minutes on 8 cores, as `/usr/bin/time` measured it,
+within the budget of 75 CPU minutes. Each ngspice run is one thread on a core of its own, so the
+time of a run, taken from the stamps of its log files by `tools/bench_times.py`, stands for its
+CPU time. In that run:
+
+| Bench | Runs | CPU s | Longest run s |
+|---|---|---|---|
+| chain | 13 | 1285 | 105 |
+| offset | 30 | 418 | 17 |
+| supply | 3 | 305 | 106 |
+| startup | 3 | 233 | 83 |
+| frontend | 3 | 147 | 50 |
+| loops | 3 | 85 | 36 |
+| noise | 3 | 15 | 5 |
+| powerdown | 1 | 4 | 4 |
+| all | 59 | 2492 | |
+
+The planted faults took 53 s of wall time and the drawn core's configuration about 20 s more.
 
 Records too long for CI are make targets. `make crossings` runs every bench once at five
 crossings of the specification's ranges and writes doc/crossings.md. `make record-rows` runs a
