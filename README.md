@@ -92,7 +92,8 @@ not built or not met, with its reason.
 
 CI on a clean clone with an empty HOME (`.ci/run`, set-up, build, tests and both sign-off runs)
 took 7 min 3 s of wall time and 47.5 CPU minutes on 8 cores, as `/usr/bin/time` measured it,
-within the budget of 75 CPU minutes. Each ngspice run is one thread on a core of its own, so the
+within the budget of 75 CPU minutes. A second run of the same design took 8 min 17 s and 53.6 CPU
+minutes, so times vary by about a tenth between runs on this machine. Each ngspice run is one thread on a core of its own, so the
 time of a run, taken from the stamps of its log files by `tools/bench_times.py`, stands for its
 CPU time. In that run:
 
