@@ -37,6 +37,17 @@ module sequencer_tb;
         return {1'b1, 1'b0, k == 0, k >= 2, k < 2, k < 4, k >= 5, k == 9};
     endfunction
 
+    // One row of phases from whatever k the counter holds now
+    task automatic expect_row_from_count(input string where);
+        int k;
+        k = dut.count;
+        for (int cycle = 0; cycle < 10; cycle++) begin
+            expect_phases($sformatf("%s, k %0d", where, k), row_phases(k));
+            k = (k + 1) % 10;
+            @(negedge clk);
+        end
+    endtask
+
     // Every output known and READY low in every cycle until the first row ends
     task automatic check_known_until_ready(input time limit);
         while ($time < limit && ready !== 1'b1) begin
@@ -114,15 +125,7 @@ module sequencer_tb;
         #1 release dut.count;
         @(negedge clk);
         repeat (10) @(negedge clk);
-        begin
-            int k;
-            k = dut.count;
-            for (int cycle = 0; cycle < 10; cycle++) begin
-                expect_phases($sformatf("after forced count, k %0d", k), row_phases(k));
-                k = (k + 1) % 10;
-                @(negedge clk);
-            end
-        end
+        expect_row_from_count("after forced count");
 
         // The same for a wake-up count past its end
         #33 pd = 1'b1;
@@ -137,13 +140,7 @@ module sequencer_tb;
             $display("FAIL wake-up count past its end did not start the rows");
             errors++;
         end else begin
-            int k;
-            k = dut.count;
-            for (int cycle = 0; cycle < 10; cycle++) begin
-                expect_phases($sformatf("after forced wake-up count, k %0d", k), row_phases(k));
-                k = (k + 1) % 10;
-                @(negedge clk);
-            end
+            expect_row_from_count("after forced wake-up count");
         end
 
         if (errors == 0)
