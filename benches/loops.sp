@@ -74,9 +74,10 @@ Iinj 0 fb dc 0 ac {iac}
 .options gmin=1e-15 itl1=2000 srcsteps=50
 * In hold the loop's only DC path at ss_cold is a few femtoamperes through the
 * feedback PMOS, and with the extracted core ngspice finds no operating point. A
-* 1 Tohm holder ties IN to its restore level, found first. Its 1 pS is a tenth of
-* the feedback PMOS's conductance at tt and outside the loop, so it only lowers the
-* hold loop's gain below a few hundred hertz.
+* 1 Tohm holder ties IN to its restore level, found first. Its 1 pS is about a
+* hundredth of the feedback PMOS's conductance in hold at tt and lies outside the loop,
+* so it matters only where that PMOS is as weak as at ss_cold, and there it can only
+* lower the hold loop's gain.
 .param in_guess=0.47
 Rhold in in_level 1t
 Vhold in_level 0 {in_guess}

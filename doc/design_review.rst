@@ -99,7 +99,9 @@ A second round was held on the first cut, after a scratch run of the chain bench
 depending on the hits before it. The architecture was revised to restore the preamplifier in every
 row through its feedback PMOS, and two more readers checked the revision. The findings below are
 that round's, each with the fix that went into the design. Where the design departs from the
-revised plan, the fix column says so and gives the reason.
+revised plan, the fix column says so and gives the reason. Worst figures are from the sign-off run
+of 2026-12-20 that the README's results give, with the discriminator core extracted from its
+layout and the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
