@@ -256,6 +256,28 @@ def run_deck(folder, name, text, names):
     return parse_figures(result.stdout, names)
 
 
+def measure(folder, header, netlist, vdd, kelvin):
+    """The discriminator's input-referred noise parts in volts, with the gains behind them."""
+    fields = dict(header=header, netlist=netlist, vdd=vdd, f_low=F_LOW, f_high=F_HIGH)
+    fields["fixture"] = FIXTURE.format(**fields)
+    fields["supplies"] = SUPPLIES.format(**fields)
+    compare = run_deck(folder, "compare", COMPARE_DECK.format(**fields),
+                       ("a1", "atot", "out_rms"))
+    autozero = run_deck(folder, "autozero", AUTOZERO_DECK.format(**fields), ("c1_rms",))
+    release = run_deck(folder, "release", RELEASE_DECK.format(**fields), ("passed",))
+    caps = c1_sides(Path(netlist).read_text())
+
+    parts = {
+        "strobe": compare["out_rms"] / compare["atot"],
+        "sampled": autozero["c1_rms"] / compare["a1"],
+        "c1_ktc": ktc_differential(min(caps), kelvin) / compare["a1"],
+        "latch": latch_estimate(kelvin) / compare["atot"],
+        "clamp": release["passed"] * ktc_differential(CLAMP_CAP, kelvin),
+    }
+    return dict(parts, total=combine(list(parts.values())), a1=compare["a1"],
+                atot=compare["atot"], c1=min(caps), passed=release["passed"])
+
+
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -267,36 +289,22 @@ def main():
         print(f"noise: environment incomplete: {error}", file=sys.stderr)
         return 2
 
-    fields = dict(header=header, netlist=netlist, vdd=vdd, f_low=F_LOW, f_high=F_HIGH)
-    fields["fixture"] = FIXTURE.format(**fields)
-    fields["supplies"] = SUPPLIES.format(**fields)
     try:
-        compare = run_deck(folder, "compare", COMPARE_DECK.format(**fields),
-                           ("a1", "atot", "out_rms"))
-        autozero = run_deck(folder, "autozero", AUTOZERO_DECK.format(**fields), ("c1_rms",))
-        release = run_deck(folder, "release", RELEASE_DECK.format(**fields), ("passed",))
-        caps = c1_sides(Path(netlist).read_text())
+        noise = measure(folder, header, netlist, vdd, kelvin)
     except (RuntimeError, ValueError, OSError, subprocess.TimeoutExpired) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
 
-    strobe = compare["out_rms"] / compare["atot"]
-    sampled = autozero["c1_rms"] / compare["a1"]
-    c1_ktc = ktc_differential(min(caps), kelvin) / compare["a1"]
-    latch = latch_estimate(kelvin) / compare["atot"]
-    clamp = release["passed"] * ktc_differential(CLAMP_CAP, kelvin)
-    total = combine([strobe, sampled, c1_ktc, latch, clamp])
-
-    print(f"a1 = {compare['a1']:.4g}")
-    print(f"a1a2 = {compare['atot']:.4g}")
-    print(f"c1_ff = {min(caps) * 1e15:.4g}")
-    print(f"noise_strobe_mv = {strobe * 1e3:.4g}")
-    print(f"noise_az_sampled_mv = {sampled * 1e3:.4g}")
-    print(f"noise_c1_ktc_mv = {c1_ktc * 1e3:.4g}")
-    print(f"noise_latch_mv = {latch * 1e3:.4g}")
-    print(f"clamp_release_passed = {release['passed']:.4g}")
-    print(f"noise_clamp_mv = {clamp * 1e3:.4g}")
-    print(f"noise_mv = {total * 1e3:.4g}")
+    print(f"a1 = {noise['a1']:.4g}")
+    print(f"a1a2 = {noise['atot']:.4g}")
+    print(f"c1_ff = {noise['c1'] * 1e15:.4g}")
+    print(f"noise_strobe_mv = {noise['strobe'] * 1e3:.4g}")
+    print(f"noise_az_sampled_mv = {noise['sampled'] * 1e3:.4g}")
+    print(f"noise_c1_ktc_mv = {noise['c1_ktc'] * 1e3:.4g}")
+    print(f"noise_latch_mv = {noise['latch'] * 1e3:.4g}")
+    print(f"clamp_release_passed = {noise['passed']:.4g}")
+    print(f"noise_clamp_mv = {noise['clamp'] * 1e3:.4g}")
+    print(f"noise_mv = {noise['total'] * 1e3:.4g}")
     return 0
 
 
