@@ -38,8 +38,10 @@ row or run of this project that covers the finding, or says plainly that nothing
      - The current rows stay on the channel's VDD pin. The sequencer's own current is measured on
        its gate netlist with the kit's cell models and reported in the datasheet. CLK is gated off
        in power-down.
-     - Not yet covered: the sequencer has no routed gate netlist yet, so its current is not
-       measured. The rows average_current and powerdown_current are measured on VDD alone.
+     - `make sequencer-current` (records/sequencer_current.toml): the routed gate netlist with
+       the kit's cell SPICE and each net's extracted capacitance, at tt and ff_hot, checked cycle
+       by cycle against the RTL. It draws 79.6 uA in rows at tt (98.0 uA at ff_hot) and 0.57 uA
+       in power-down with CLK running (1.66 uA), as the datasheet gives beside the rows.
    * - DR-4
      - medium
      - At A_v = 8 and C_IN = 8 fF the Miller term drops the worst-corner gain from 90 to about
@@ -87,7 +89,10 @@ row or run of this project that covers the finding, or says plainly that nothing
      - Charge counts from the az release at 40 ns to about 65 ns, so a lone channel is live for
        25 ns of each row, not 50.
      - The architecture states 25 ns live, and a sweep of arrival time gives the measured window.
-     - Not yet covered: the arrival-time sweep has not been written.
+       It is wider than planned, because a hit late in the auto-zero is not fully stored.
+     - `make arrival-sweep` (records/arrival_sweep.toml): a 360 e- hit is decided for arrivals
+       from 25 to 70 ns into the row at tt, a window of 42.5 to 45 ns at the three corners, and at
+       least 90% of its signal reaches NC for arrivals from 38 to 74 ns.
    * - DR-11
      - low
      - During power-down and early wake-up, PRE closes the common-source stage in unity feedback
@@ -128,12 +133,15 @@ layout and the other blocks as schematics.
        zero at the next edge, and READY and HIT are cleared whenever the row counter is not running.
      - tb/sequencer_tb.sv (make test): PD high from time zero with every output known and READY
        low until the first row ends, and forced counts of 13 (rows) and 400 (wake-up) back to
-       correct phases within one row.
+       correct phases within one row. Row logic_reset (bench logic) counts unknown outputs from a
+       power-up with PD high through the wake-up and twelve rows.
    * - DR-14
      - low
      - The fake-hit figure needs the noise at NC, not the discriminator's alone.
      - The model sums the discriminator, preamplifier, clamp and reset noise at NC.
-     - Not yet covered: the model is not built.
+     - Bench model prints each part and the sum at every corner, and row fake_hit is judged on the
+       sum: 2.07 mV rms at tt, of which the preamplifier over the window gives 2.03 mV. The
+       preamplifier's equivalent noise charge is 25 e- rms at tt (make enc, records/enc.toml).
    * - DR-15
      - high
      - At ss_cold the restore is weakest, and after a saturating hit OUT must be back within 1 mV

@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import datetime
 import subprocess
 import sys
 from pathlib import Path
@@ -186,12 +187,19 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", default="build/signoff/pophit", help="the sign-off run's folder")
     parser.add_argument("--out", default="doc", help="where the PNG files go")
-    parser.add_argument("--name", default="signoff run signoff/pophit.toml", help="the run, as plot titles name it")
+    parser.add_argument("--name", help="the run, as plot titles name it (default: the configuration and the report's date)")
     arguments = parser.parse_args(argv)
 
     run = ROOT / arguments.run
     out = ROOT / arguments.out
     out.mkdir(parents=True, exist_ok=True)
+    report = run / "report.json"
+    if not report.is_file():
+        print(f"datasheet_plots: {report} is missing", file=sys.stderr)
+        return 1
+    if arguments.name is None:
+        day = datetime.date.fromtimestamp(report.stat().st_mtime).isoformat()
+        arguments.name = f"signoff run signoff/pophit.toml, {day}"
     try:
         values = run / "spec" / "values.csv"
         plot_gain(corner_values(values, "charge_gain"), corner_values(values, "threshold_step"),

@@ -8,7 +8,7 @@ row and holds still for the rest of it, so a row never depends on the hits befor
 threshold is injected as charge from the VTH pin, and a two-stage auto-zeroed discriminator
 (output offset storage, then input offset storage) with a StrongARM latch decides at the end of
 every row. A SystemVerilog sequencer runs the wake-up and the row phases and registers the
-decision.
+decision. The datasheet, doc/datasheet.md, describes the channel for a user of the IP.
 
 ```
   IN --> preamp --OUT--> C_CL --NC--+--> stage 1 --> C1 (OOS) --> stage 2 (IOS) --> StrongARM --DEC--+
@@ -49,46 +49,52 @@ preamplifier until then. READY rises with the first registered decision, 3.12 us
 ## Results
 
 Every figure below comes from one `signoff run signoff/pophit.toml` and one `signoff run
-signoff/pophit_core.toml` of this design on 2026-12-20, at tt (1.2 V, 27 C), ss_cold (ss, 1.08 V,
+signoff/pophit_core.toml` of this design on 2026-12-21, at tt (1.2 V, 27 C), ss_cold (ss, 1.08 V,
 -20 C) and ff_hot (ff, 1.32 V, 85 C), with fixed-seed mismatch samples at tt where a row asks for
 them. The discriminator core is simulated as extracted from its layout in every bench that
-includes it, and the other blocks as schematics. The channel's verdict is SIGNOFF OPEN: the rows
-of the model, the sequencer's logic benches and its flow are pending because those parts are not
-built, and restore_recovery is unmet.
+includes it, and the other blocks as schematics. The model's rows run the real-number model with
+the figures that the same bench measured at that corner. The channel's verdict is SIGNOFF OPEN,
+because restore_recovery is unmet and listed in `signoff/pending`. The datasheet gives the source of
+each figure and the per-corner detail.
 
-| Row | Limit | Worst | At | Status |
-|---|---|---|---|---|
-| decisions_typical, wrong decisions at tt, first rows after wake-up included | 0 | 0 | tt | met |
-| decisions, wrong decisions at one VTH (0.18 V) | 0 | 0 | every corner | met |
-| decisions_mismatch | 0 | 0 | 10 samples at tt | met |
-| charge_gain at NC | at least 60 uV/e- | 69.4 uV/e- | ff_hot | met |
-| wakeup, PD release to READY | at most 5 us | 3.115 us | every corner | met |
-| offset_after_az, sigma | at most 1.5 mV | 0.712 mV | 30 samples at tt | met |
-| offset_before_az, sigma (reported) | none | 2.92 mV | 30 samples at tt | reported |
-| noise, input-referred, .noise estimate with sampled kT/C | at most 0.6 mV rms | 0.374 mV rms | ff_hot | met |
-| noise_stretch | at most 0.3 mV rms | 0.374 mV rms | ff_hot | stretch, unmet |
-| supply_step, threshold shift for 20 mV | at most 2 mV | 0.859 mV | ss_cold | met |
-| average_current on VDD at 100 MHz | at most 24 uA | 22.3 uA | tt | met |
-| powerdown_current on VDD | at most 200 nA | 65.3 nA | ff_hot | met |
-| preamp_stability, phase margin | at least 60 deg | 83.1 deg | tt | met |
-| reset_stability, phase margin (PRE and restore) | at least 45 deg | 83.1 deg | tt | met |
-| autozero_stability, phase margin | at least 60 deg | 78.8 deg | ss_cold | met |
-| startup, drift over the first row | at most 1 mV | 0.520 mV | tt | met |
-| restore_pedestal (project row) | within 10 mV | 6.80 mV | ss_cold | met |
-| zero_charge_drift (project row) | within 2 mV | -1.20 mV | tt | met |
-| threshold_step (project row) | 10 to 16 mV | 12.8 mV | ff_hot | met |
-| restore_recovery after 16400 e- (project row) | at most 1 mV at ss_cold | 1.15 mV | ss_cold | unmet, pending |
-| model_agreement, fake_hit | at most 10 %, 1e-6 | | | pending, no model yet |
-| logic_bench, logic_reset | 0, 0 | | | pending, no sign-off bench yet |
-| flow_setup, flow_hold, flow_drc | 0 ns, 0 ns, 0 | | | pending, no flow yet |
-| pophit_core: DRC, LVS, extraction | 0 errors, match | 0, match | | met |
-| pophit_core: noise on the extracted core | at most 0.6 mV rms | 0.374 mV rms | ff_hot | met |
+| Row | Limit | Worst | At | Source | Status |
+|---|---|---|---|---|---|
+| decisions_typical, wrong decisions at tt, first row after wake-up included | 0 | 0 | tt | extracted | met |
+| decisions, wrong decisions at VTH = 0.18 V | 0 | 0 | every corner | extracted | met |
+| decisions_mismatch | 0 | 0 | 10 samples at tt | extracted | met |
+| charge_gain at NC | at least 60 uV/e- | 69.4 uV/e- | ff_hot | extracted | met |
+| wakeup, PD release to READY | at most 5 us | 3.115 us | every corner | extracted, sequencer in Icarus | met |
+| offset_after_az, sigma | at most 1.5 mV | 0.712 mV | 30 samples at tt | extracted | met |
+| offset_before_az, sigma | reported | 2.92 mV | 30 samples at tt | extracted | reported |
+| noise, discriminator input-referred | at most 0.6 mV rms | 0.374 mV rms | ff_hot | extracted | met |
+| noise_stretch | at most 0.3 mV rms | 0.374 mV rms | ff_hot | extracted | stretch, unmet |
+| supply_step, threshold shift for 20 mV | at most 2 mV | 0.859 mV | ss_cold | extracted | met |
+| average_current on VDD at 100 MHz | at most 24 uA | 22.3 uA | tt | extracted | met |
+| powerdown_current on VDD | at most 200 nA | 65.3 nA | ff_hot | extracted | met |
+| preamp_stability, phase margin | at least 60 deg | 83.1 deg | tt | schematic, extracted core as load | met |
+| reset_stability, phase margin | at least 45 deg | 83.1 deg | tt | schematic, extracted core as load | met |
+| autozero_stability, phase margin | at least 60 deg | 78.8 deg | ss_cold | schematic, the core's stage-2 loop rebuilt | met |
+| startup, drift over the first row | at most 1 mV | 0.520 mV | tt | extracted | met |
+| model_agreement, model's 50% threshold against the transistors' | at most 10 % | 5.73 % | ss_cold | model and extracted | met |
+| fake_hit, per row at VTH = 0.18 V | at most 1e-6 | 1.18e-7 | ff_hot | model | stretch, met |
+| logic_bench, failures of the sequencer's self-checking bench | 0 | 0 | | RTL with the model | met |
+| logic_reset, unknown outputs after a power-up with PD high | 0 | 0 | | RTL with the model | met |
+| flow_setup, worst of slow and fast with 5% derate | at least 0 ns | 0.676 ns | slow | routed sequencer | met |
+| flow_hold, worst of slow and fast with 5% derate | at least 0 ns | 0.145 ns | fast | routed sequencer | met |
+| flow_drc, routing and DRC violations | 0 | 0 | | routed sequencer | met |
+| restore_pedestal (project row) | within 10 mV | 6.80 mV | ss_cold | extracted | met |
+| zero_charge_drift (project row) | within 2 mV | -1.20 mV | tt | extracted | met |
+| threshold_step (project row) | 10 to 16 mV | 13.2 mV | ss_cold | extracted | met |
+| restore_recovery after 16400 e- (project row) | at most 1 mV at ss_cold | 1.15 mV | ss_cold | extracted | unmet, pending |
+| pophit_core: DRC, LVS, extraction | 0 errors, match | 0, match | | layout | met |
+| pophit_core: noise on the extracted core | at most 0.6 mV rms | 0.374 mV rms | ff_hot | extracted | met |
 
 Both planted circuit faults (C_T at ten times its area, the dummy driven in step with the
-feedback PMOS) and the layout fault (a C1+ unit wired as C1-) are caught. The chain's smallest
+feedback PMOS), the layout fault (a C1+ unit wired as C1-) and the logic fault (the strobe decoded
+from the present count, one cycle late) are caught. The chain's smallest
 margin is 9.2 mV for 360 e- (ff_hot) and -10.2 mV for 0 e- (ff_hot), measured from the az
 release to the strobe. The drawn core is 55.6 by 76.8 um. `signoff/pending` lists everything that is
-not built or not met, with its reason.
+not met, with its reason.
 
 CI on a clean clone with an empty HOME (`.ci/run`, set-up, build, tests and both sign-off runs)
 took 7 min 3 s of wall time and 47.5 CPU minutes on 8 cores, as `/usr/bin/time` measured it,
@@ -111,10 +117,19 @@ CPU time. In that run:
 
 The planted faults took 53 s of wall time and the drawn core's configuration about 20 s more.
 
-Records too long for CI are make targets. `make crossings` runs every bench once at five
-crossings of the specification's ranges and writes doc/crossings.md. `make record-rows` runs a
-seeded random sequence of 200 rows through the whole channel at each corner and writes
-doc/rows_record.md.
+Records too long for CI are make targets, and their results are committed:
+
+| Target | Run | Record |
+|---|---|---|
+| `make crossings` | every bench once at five crossings of the specification's ranges | doc/crossings.md |
+| `make record-rows` | a seeded random sequence of 200 rows through the whole channel at each corner | doc/rows_record.md |
+| `make arrival-sweep` | a 360 e- hit swept in arrival time across one row at each corner | records/arrival_sweep.toml |
+| `make enc` | the preamplifier's equivalent noise charge from .noise at each corner | records/enc.toml |
+| `make sequencer-current` | the routed sequencer at transistor level at tt and ff_hot, rows and power-down | records/sequencer_current.toml |
+| `make model-args` | the model bench at tt, whose figures the logic bench gives the model | model/pophit_tt.args |
+
+`make flow` runs the sequencer through the stock OpenROAD flow alone, and `make datasheet-plots`
+draws the datasheet's plots from the last sign-off run.
 
 ## Set-up and use
 
@@ -153,13 +168,15 @@ in `signoff/`, and prints the pending list.
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block |
-| benches/ | ngspice decks and command benches, one a group of rows |
+| benches/ | ngspice decks and command benches, one a group of rows, the model bench and the logic bench |
 | rtl/ | the sequencer |
-| tb/ | the sequencer's Icarus testbench |
+| model/ | the real-number model of the channel, and its typical plusargs generated by `make model-args` |
+| tb/ | the sequencer's testbenches, the model's S-curve testbench and the datasheet's row trace |
+| flow/ | the stock OpenROAD flow's configuration and constraints for the sequencer, and the script that runs and times it |
 | layout/ | the gdstk script that draws the discriminator core, and its picture |
 | sizing/ | gm/ID and delay tables and the sizing script of each block |
 | signoff/ | the sign-off configurations, the copies of the locked limits and the pending list |
-| crossings/, records/ | configurations for the crossing runs and the row record, outside CI |
-| tools/ | scripts for the crossing runs, the row record and the bench timing table |
+| crossings/, records/ | configurations for the crossing runs, and the records of the long runs outside CI |
+| tools/ | scripts for the crossing runs, the records, the bench timing table and the datasheet's plots |
 | tests/ | tests of the Python measurements and scripts, their cases and the planted faults |
-| doc/ | design review table, design notes, crossing runs, row record and the core's layout |
+| doc/ | datasheet, design review table, design notes, crossing runs, row record and plots |

@@ -273,3 +273,79 @@ The discriminator core is drawn by layout/disc_core.py from the kit's PCells. Fa
   It now sums the units on each stage-2 input.
 - In the core's own configuration the noise row was not measured while the latch, its load, was
   listed as a cell without a layout. The latch now comes in as a plain include there.
+
+## Real-number model
+
+The model's first offset was the frontend bench's zero-charge drift alone. Its 50% point,
+(step - drift) / gain, came out 178, 169 and 197 e- at tt, ss_cold and ff_hot, 11 to 20% below the
+transistors. Stage 1 is still settling at the strobe and carries some history from before the az
+release, so NC alone does not set the trip. The model bench now replays the frontend's own NC and
+NR waveforms into the extracted discriminator and the latch, bisects the share of a 360 e- hit at
+which the latch trips, and adds that trip offset to the drift. The model then reads 2.8 to 5.7%
+below the transistors.
+
+The first transistor bisection ran in the first row after the operating point, which trips about
+7% higher at tt (214 e- against 200 e- in the third row). The restore opens from its DC level
+there, and the preamplifier is still settling from it through the auto-zero. The bench now runs two
+quiet rows, which must both decide 0, and bisects the third.
+
+The noise at NC is dominated by the preamplifier over the window from the az release to the
+strobe (2.03 mV rms at tt, 2.47 mV at ff_hot, 0.76 mV at ss_cold). Between 1 and 10 MHz most of it
+comes from the VBPL mirror and the load device. The fake-hit figure at ff_hot (1.2e-7 per row) has
+less than a decade of margin to its 1e-6 limit, so this noise is the first thing to cut if VTH is
+lowered.
+
+At ff_hot the DC operating point of the noise deck shows about 49 pA of gate current from each
+clamp dummy (gate at VDD) into NC and NR. With 1 Gohm holders it lifted NC 53 mV above VREF, so the
+model bench uses 100 Mohm holders there. The frontend's transient shows no such ramp over a row.
+
+## Live window
+
+The arrival sweep (`make arrival-sweep`) moves a 360 e- hit across one row. It decides a hit for
+arrivals from about 25 to 70 ns at tt, a 45 ns window rather than the 25 ns of the plan. The window
+opens about 15 ns before the az release. Stage 1's output is still settling from a hit that arrives
+late in the auto-zero when stage 2's auto-zero opens, and the part that stage 2 has not stored reaches
+the latch. A 360 e- hit at 25 ns moves NC by only 2.35 mV after the release but reaches the latch
+with +25 mV. The window
+closes about 20 ns before the strobe, where the preamplifier and the stages have not followed the hit
+yet. At least 90% of the late-arrival signal reaches NC for arrivals from 38 to 74 ns (36 ns). The
+model counts all charge from the az release to the strobe and has no such edges, so it describes a
+hit that arrives at 55 to 60 ns, as the benches inject it.
+
+## Sequencer in the flow
+
+OpenROAD hung while saving the final report's image of the worst path, because the clock tree's
+dummy loads leave a pin on no net. The configuration gives the tree builder its arguments in full
+with dummy loads left out. The flow script has its own time-outs so that a hang fails.
+
+The routed sequencer draws about 80 uA from VDDD in rows at tt and 98 uA at ff_hot, against the
+48 uA that the design review estimated from the flip-flops alone. The clock tree and the 21
+flip-flops at 100 MHz account for most of it, and OpenSTA's Liberty power estimate (78.6 uA at
+typical with 5% input activity) agrees. In power-down with CLK running it draws 0.57 uA at tt and
+1.66 uA at ff_hot, because the clock gate's input stage still toggles. Neither is in a row of the
+specification, which holds the channel's VDD pin, but a column that shares the sequencer must budget
+it. A Gray-coded or one-hot row counter and a clock gate ahead of the column's buffers are the
+obvious next steps.
+
+## Discriminator noise, stretch limit
+
+The noise row (0.6 mV) is met, and the stretch limit (0.3 mV) is missed at ff_hot with 0.374 mV on
+the extracted core. At ff_hot the parts are stage 1 at the strobe (0.23 mV), stage 2's noise sampled
+at the az release (0.18 mV), the latch estimate (0.19 mV), the clamp's kT/C (0.11 mV) and C1's kT/C
+(0.07 mV). Three attempts were run on the noise bench at ff_hot with the schematic core, whose
+baseline reads 0.394 mV. The charge gain comes from the frontend bench at ff_hot on the same schematic.
+
+| Attempt | Change to stage 1 | A1 A2 | Noise (mV rms) | Charge gain (uV/e-) |
+|---|---|---|---|---|
+| baseline | | 18.7 | 0.394 | 73.5 |
+| 1 | diode loads 8 um long instead of 4 um | 24.0 | 0.333 | |
+| 2 | input pair 10 um wide instead of 5 um | 21.5 | 0.345 | |
+| 3 | stage 2's diode loads half as wide (stage 2 only) | 22.9 | 0.387 | |
+| 1 and 2 | both | 27.6 | 0.297 | 63.7 |
+| 1 and 2, loads 12 um | both, loads 12 um long | 31.6 | 0.279 | |
+
+Only the combination meets 0.3 mV, and its wider input pair adds gate capacitance on NC. That cut the
+charge gain at ff_hot by 13%, which on the extracted core would put it near 60 uV/e-, the
+specification's minimum. The longer loads also slow stage 1, which narrows the live window. The
+change would need the core redrawn and every row run again, so the stretch row stays unmet and
+listed, with the combination as the candidate.
