@@ -67,7 +67,9 @@ xdisc vdd 0 nc nr o2p o2n az azb vbn vbp en enb rst pophit_disc_core
 .control
 set num_threads=1
 save v(nc) v(in) v(out) v(vref) i(Vvdd)
-tran 0.1n 3.31u
+* A 0.2 ns step ceiling, rather than the 0.1 ns print step, halves the time of the quiet
+* wake-up. At ss_cold it moved the pedestal by 0.1 mV and the other figures by less.
+tran 0.1n 3.31u 0 0.2n
 
 * row 1 without threshold, row 2 with it, row 3 with it and the hit
 meas tran nc_1a find v(nc) at=3059n

@@ -84,7 +84,9 @@ alterparam voutop=$&vout_run
 * window from the az release at 40 ns to the strobe at 90 ns of the first row
 alterparam icsel=0
 reset
-tran 0.2n 3.12u
+* A 0.5 ns step ceiling, rather than the 0.2 ns print step, runs the wake-up about three
+* times faster. At ff_hot it moved the drift by 0.013 mV.
+tran 0.2n 3.12u 0 0.5n
 let dnc = v(nc) - v(nr)
 meas tran d0 find dnc at=3060n
 meas tran d1 find dnc at=3110n
@@ -97,7 +99,7 @@ echo "vout_row_vss_v = $&vrow"
 
 alterparam icsel=1
 reset
-tran 0.2n 3.12u
+tran 0.2n 3.12u 0 0.5n
 let dnc = v(nc) - v(nr)
 meas tran d0 find dnc at=3060n
 meas tran d1 find dnc at=3110n
@@ -110,7 +112,7 @@ echo "vout_row_vdd_v = $&vrow"
 
 alterparam icsel=2
 reset
-tran 0.2n 3.12u
+tran 0.2n 3.12u 0 0.5n
 let dnc = v(nc) - v(nr)
 meas tran d0 find dnc at=3060n
 meas tran d1 find dnc at=3110n
