@@ -105,7 +105,7 @@ depending on the hits before it. The architecture was revised to restore the pre
 row through its feedback PMOS, and two more readers checked the revision. The findings below are
 that round's, each with the fix that went into the design. Where the design departs from the
 revised plan, the fix column says so and gives the reason. Worst figures are from the sign-off run
-of 2026-12-20 that the README's results give, with the discriminator core extracted from its
+of 2026-12-21 that the README's results give, with the discriminator core extracted from its
 layout and the other blocks as schematics.
 
 .. list-table::
@@ -159,7 +159,7 @@ layout and the other blocks as schematics.
        while the loop was still closed. The gate now sits on VFB in k = 1, which charges it near
        OUT from the bias line, before hold ties it to OUT at k = 2. This departs from the plan,
        which tied the gate to OUT from k = 1.
-     - Rows restore_pedestal (at most 10 mV, worst 6.8 mV at ss_cold) and zero_charge_drift (at
+     - Rows restore_pedestal (at most 10 mV, worst 6.9 mV at ss_cold) and zero_charge_drift (at
        most 2 mV, worst 1.2 mV at tt), bench frontend.
    * - DR-17
      - medium

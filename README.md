@@ -48,8 +48,8 @@ preamplifier until then. READY rises with the first registered decision, 3.12 us
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/pophit.toml` and one `signoff run
-signoff/pophit_core.toml` of this design on 2026-12-21, at tt (1.2 V, 27 C), ss_cold (ss, 1.08 V,
+Every figure below comes from the `signoff run signoff/pophit.toml` and `signoff run
+signoff/pophit_core.toml` of CI on a clean clone of commit abf3332 on 2026-12-21, at tt (1.2 V, 27 C), ss_cold (ss, 1.08 V,
 -20 C) and ff_hot (ff, 1.32 V, 85 C), with fixed-seed mismatch samples at tt where a row asks for
 them. The discriminator core is simulated as extracted from its layout in every bench that
 includes it, and the other blocks as schematics. The model's rows run the real-number model with
@@ -76,13 +76,13 @@ each figure and the per-corner detail.
 | autozero_stability, phase margin | at least 60 deg | 78.8 deg | ss_cold | schematic, the core's stage-2 loop rebuilt | met |
 | startup, drift over the first row | at most 1 mV | 0.520 mV | tt | extracted | met |
 | model_agreement, model's 50% threshold against the transistors' | at most 10 % | 5.73 % | ss_cold | model and extracted | met |
-| fake_hit, per row at VTH = 0.18 V | at most 1e-6 | 1.18e-7 | ff_hot | model | stretch, met |
+| fake_hit, per row at VTH = 0.18 V | at most 1e-6 | 1.19e-7 | ff_hot | model | stretch, met |
 | logic_bench, failures of the sequencer's self-checking bench | 0 | 0 | | RTL with the model | met |
 | logic_reset, unknown outputs after a power-up with PD high | 0 | 0 | | RTL with the model | met |
 | flow_setup, worst of slow and fast with 5% derate | at least 0 ns | 0.676 ns | slow | routed sequencer | met |
 | flow_hold, worst of slow and fast with 5% derate | at least 0 ns | 0.145 ns | fast | routed sequencer | met |
 | flow_drc, routing and DRC violations | 0 | 0 | | routed sequencer | met |
-| restore_pedestal (project row) | within 10 mV | 6.80 mV | ss_cold | extracted | met |
+| restore_pedestal (project row) | within 10 mV | 6.91 mV | ss_cold | extracted | met |
 | zero_charge_drift (project row) | within 2 mV | -1.20 mV | tt | extracted | met |
 | threshold_step (project row) | 10 to 16 mV | 13.2 mV | ss_cold | extracted | met |
 | restore_recovery after 16400 e- (project row) | at most 1 mV at ss_cold | 1.15 mV | ss_cold | extracted | unmet, pending |
@@ -97,25 +97,30 @@ release to the strobe. The drawn core is 55.6 by 76.8 um. `signoff/pending` list
 not met, with its reason.
 
 CI on a clean clone with an empty HOME (`.ci/run`, set-up, build, tests and both sign-off runs)
-took 7 min 3 s of wall time and 47.5 CPU minutes on 8 cores, as `/usr/bin/time` measured it,
-within the budget of 75 CPU minutes. A second run of the same design took 8 min 17 s and 53.6 CPU
-minutes, so times vary by about a tenth between runs on this machine. Each ngspice run is one thread on a core of its own, so the
-time of a run, taken from the stamps of its log files by `tools/bench_times.py`, stands for its
-CPU time. In that run:
+took 11 min 38 s of wall time and 67 CPU minutes (3991 s of user and system time) on 8 cores, as
+`/usr/bin/time` measured it, within the budget of 75 CPU minutes. The chain bench alone took
+1285 s in a CI run of 2026-12-20 and 1762 s here on the same design, so times vary between days
+by more than the margin left. Each ngspice run is one thread on a core of its own, so the time of a run, taken from the
+stamps of its log files by `tools/bench_times.py`, stands for its CPU time. In that run:
 
 | Bench | Runs | CPU s | Longest run s |
 |---|---|---|---|
-| chain | 13 | 1285 | 105 |
-| offset | 30 | 418 | 17 |
-| supply | 3 | 305 | 106 |
-| startup | 3 | 233 | 83 |
-| frontend | 3 | 147 | 50 |
-| loops | 3 | 85 | 36 |
-| noise | 3 | 15 | 5 |
-| powerdown | 1 | 4 | 4 |
-| all | 59 | 2492 | |
+| chain | 13 | 1762 | 149 |
+| model | 3 | 554 | 187 |
+| offset | 30 | 451 | 24 |
+| supply | 3 | 330 | 113 |
+| flow | 1 | 208 | 208 |
+| frontend | 3 | 118 | 44 |
+| startup | 3 | 105 | 38 |
+| loops | 3 | 75 | 32 |
+| noise | 3 | 10 | 4 |
+| powerdown | 1 | 3 | 3 |
+| logic | 1 | 3 | 3 |
+| all | 64 | 3619 | |
 
-The planted faults took 53 s of wall time and the drawn core's configuration about 20 s more.
+The flow bench runs OpenROAD with two threads, so its figure is wall time. It reported 240 s of
+CPU time. The planted faults took 74 s of wall time and the drawn core's configuration
+about 20 s more.
 
 Records too long for CI are make targets, and their results are committed:
 
@@ -135,7 +140,7 @@ draws the datasheet's plots from the last sign-off run.
 
 The project runs on a machine of its kind: Debian with the IHP SG13G2 kit under `$PDK_ROOT`, and
 ngspice, Icarus Verilog, KLayout (with its Python module in `$PYTHON_EXE`), Magic, Netgen, Yosys,
-OpenROAD and signoff installed. Each target does its own set-up (the Python packages of
+OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, and signoff installed. Each target does its own set-up (the Python packages of
 requirements.txt, the sequencer for ngspice's d_cosim, the gm/ID tables and the core's layout), so
 a fresh clone needs two commands. The main job runs the whole channel at the typical corner,
 sequencer included, and prints its decisions:

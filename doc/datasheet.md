@@ -70,7 +70,7 @@ READY, and gates CLK off inside the sequencer. A PD pulse of any length starts a
 ## Characteristics
 
 Every figure in this table comes from `signoff run signoff/pophit.toml` of 2026-12-21 at commit
-0b60fb5, at tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C) and ff_hot (ff, 1.32 V, 85 C), with
+abf3332, in CI on a clean clone, at tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C) and ff_hot (ff, 1.32 V, 85 C), with
 fixed-seed mismatch samples at tt where a row asks for them. "Extracted" means that the bench ran
 the discriminator core as extracted from its layout, with the other blocks as schematics. The
 model's rows run the real-number model in Icarus with figures that the same bench measured on the
@@ -95,13 +95,13 @@ transistors at that corner. The sequencer's rows come from its RTL and from the 
 | autozero_stability, phase margin | at least 60 deg | 78.8 deg | ss_cold | schematic, the core's stage-2 loop rebuilt | met |
 | startup, drift over the first row | at most 1 mV | 0.520 mV | tt | extracted | met |
 | model_agreement, model's 50% threshold against the transistors' | at most 10 % | 5.73 % | ss_cold | model and extracted | met |
-| fake_hit, per row at VTH = 0.18 V | at most 1e-6 | 1.18e-7 | ff_hot | model | stretch, met |
+| fake_hit, per row at VTH = 0.18 V | at most 1e-6 | 1.19e-7 | ff_hot | model | stretch, met |
 | logic_bench, failures of the sequencer's self-checking bench | 0 | 0 | | RTL with the model | met |
 | logic_reset, unknown outputs after a power-up with PD high | 0 | 0 | | RTL with the model | met |
 | flow_setup, worst of slow and fast with 5% derate | at least 0 ns | 0.676 ns | slow | routed sequencer | met |
 | flow_hold, worst of slow and fast with 5% derate | at least 0 ns | 0.145 ns | fast | routed sequencer | met |
 | flow_drc, routing and DRC violations | 0 | 0 | | routed sequencer | met |
-| restore_pedestal (project row) | within 10 mV | 6.80 mV | ss_cold | extracted | met |
+| restore_pedestal (project row) | within 10 mV | 6.91 mV | ss_cold | extracted | met |
 | zero_charge_drift (project row) | within 2 mV | -1.20 mV | tt | extracted | met |
 | threshold_step (project row) | 10 to 16 mV | 13.2 mV | ss_cold | extracted | met |
 | restore_recovery after 16400 e- (project row) | at most 1 mV at ss_cold | 1.15 mV | ss_cold | extracted | unmet, pending |
@@ -126,7 +126,7 @@ divided by the charge gain at NC.
 |---|---|---|---|
 | Charge gain at NC (uV/e-) | 80.5 | 84.6 | 69.4 |
 | Threshold step at NC for 0.18 V (mV) | 13.1 | 13.2 | 12.8 |
-| Model offset at NC: drift and trip (mV) | -2.43 | -3.53 | -1.03 |
+| Model offset at NC: drift and trip (mV) | -2.43 | -3.53 | -1.04 |
 | Preamplifier over the window (mV rms) | 2.03 | 0.76 | 2.47 |
 | Discriminator with sampled kT/C (mV rms) | 0.31 | 0.26 | 0.37 |
 | Restore residue (mV rms) | 0.20 | 0.28 | 0.96 |
@@ -138,7 +138,7 @@ divided by the charge gain at NC.
 | Fake hits per row at 0.18 V | 2.7e-14 | 3e-87 | 1.2e-7 |
 
 These figures come from the model bench in the same sign-off run. `make enc` records the ENC alone
-in records/enc.toml, with the same values. Between 1 and 10 MHz the preamplifier's noise comes
+in records/enc.toml, with the same values to three digits. Between 1 and 10 MHz the preamplifier's noise comes
 mostly from its VBPL mirror and its load device, and it is ten times lower at ss_cold. The fake-hit
 figure at ff_hot keeps less than a decade of margin to 1e-6, so VTH should not be lowered much below
 0.18 V without cutting that noise.
