@@ -354,9 +354,8 @@ listed, with the combination as the candidate.
 
 The first CI run with the model and flow benches took 92 CPU minutes, against a budget of 75. The
 frontend bench and the model bench's copy of it ran their 3 us wake-up at the 0.1 ns print step,
-because ngspice takes the print step as the step ceiling, and the startup bench did the same at
-0.2 ns. A ceiling of 0.5 ns in the frontend moved the pedestal at ss_cold by 1.15 mV, so the frontend
+because ngspice takes the print step as the step ceiling, and the startup bench did the same at 0.2
+ns. A ceiling of 0.5 ns in the frontend moved the pedestal at ss_cold by 1.15 mV, so the frontend
 now uses 0.2 ns (the pedestal moved by at most 0.12 mV) and the startup bench 0.5 ns (0.013 mV at
-ff_hot). The next CI run took
-67 CPU minutes. The chain bench, which did not change, took 37% longer than in a run of the day
-before, so the margin depends on the machine's speed on the day.
+ff_hot). The next CI run took 67 CPU minutes. The chain bench, which did not change, took 37% longer
+than in a run of the day before, so the margin depends on the machine's speed on the day.
