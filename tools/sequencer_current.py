@@ -528,6 +528,7 @@ def main(argv=None):
     parser.add_argument("--no-record", action="store_true", help="print only")
     args = parser.parse_args(argv)
     corners = args.corner or list(CORNERS)
+    source = git_state()
 
     try:
         module, ports, instances = parse_verilog(args.netlist.read_text())
@@ -566,7 +567,7 @@ def main(argv=None):
 
     if not args.no_record:
         RECORD.write_text(record_text(runs, settings, datetime.date.today().isoformat(),
-                                      git_state(), args.netlist.relative_to(ROOT)
+                                      source, args.netlist.relative_to(ROOT)
                                       if args.netlist.is_relative_to(ROOT) else args.netlist,
                                       args.spef.relative_to(ROOT)
                                       if args.spef.is_relative_to(ROOT) else args.spef))
