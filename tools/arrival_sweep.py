@@ -14,7 +14,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from tools.crossings import git_state  # noqa: E402
+from tools.crossings import git_state, source_fields, toml_value  # noqa: E402
 from tools.record_rows import netlist_text, rows_bench  # noqa: E402
 
 # .meas reading and DEC's levels, as the row bench has them
@@ -292,22 +292,6 @@ def corner_summary(runs):
 
 # Record
 
-def toml_value(value):
-    if isinstance(value, bool):
-        return "true" if value else "false"
-    if value is None:
-        return '"none"'
-    if isinstance(value, int):
-        return str(value)
-    if isinstance(value, float):
-        return "nan" if math.isnan(value) else f"{value:.4g}"
-    if isinstance(value, str):
-        return json.dumps(value)
-    if isinstance(value, list):
-        return "[" + ", ".join(toml_value(item) for item in value) + "]"
-    raise TypeError(f"no TOML form for {value!r}")
-
-
 SUMMARY_KEYS = ("quiet_margin_mv", "full_signal_mv", "first_hit_ns", "last_hit_ns",
                 "live_window_ns", "signal_start_ns", "signal_end_ns", "signal_span_ns")
 
@@ -434,7 +418,7 @@ def main(argv=None):
 
     results = {corner: collect(corner, args.out) for corner in chosen}
     stamp = run_days(chosen, args.out)
-    clean = source.startswith("commit ") and "uncommitted" not in source
+    clean = source_fields(source)[1]
     text = record_text(load_corners(), results, stamp, source, clean, args.out)
     (ROOT / args.record).write_text(text)
 

@@ -350,6 +350,30 @@ def git_state():
     return f"commit {commit} with uncommitted changes to {', '.join(changed)}"
 
 
+def source_fields(state):
+    """Commit and cleanliness from git_state's text."""
+    match = re.match(r"^commit (\S+)", state)
+    commit = match.group(1) if match else ""
+    return commit, bool(commit) and state == f"commit {commit}"
+
+
+def toml_value(value):
+    """A record's value as TOML text."""
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if value is None:
+        return '"none"'
+    if isinstance(value, int):
+        return str(value)
+    if isinstance(value, float):
+        return "nan" if math.isnan(value) else f"{value:.4g}"
+    if isinstance(value, str):
+        return json.dumps(value)
+    if isinstance(value, list):
+        return "[" + ", ".join(toml_value(item) for item in value) + "]"
+    raise TypeError(f"no TOML form for {value!r}")
+
+
 def provenance(config, out, runs, jobs):
     """The line that names the run: command, day and source, from the saved run records."""
     saved = [run_folder(out, bench, crossing).with_suffix(".json") for bench, crossing in runs]

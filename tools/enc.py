@@ -12,7 +12,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from tools.crossings import git_state  # noqa: E402
+from tools.crossings import git_state, source_fields, toml_value  # noqa: E402
 from tools.record_rows import netlist_text  # noqa: E402
 
 CONFIG = "signoff/pophit.toml"
@@ -73,21 +73,6 @@ def collect(corner, out, returncode, output):
     if exited:
         record["note"] = exited
     return record
-
-
-def source_fields(state):
-    """Commit and cleanliness from the crossing runner's git_state text."""
-    match = re.match(r"^commit (\S+)", state)
-    commit = match.group(1) if match else ""
-    return commit, bool(commit) and state == f"commit {commit}"
-
-
-def toml_value(value):
-    if isinstance(value, bool):
-        return "true" if value else "false"
-    if isinstance(value, float):
-        return f"{value:.4g}"
-    return '"' + str(value).replace("\\", "\\\\").replace('"', '\\"') + '"'
 
 
 def record_text(corners, state, day, out):
