@@ -9,13 +9,12 @@ import math
 import os
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from tools.crossings import git_state, source_fields, toml_value  # noqa: E402
-from tools.record_rows import netlist_text, rows_bench  # noqa: E402
+from tools.record_rows import load_corners as limits_corners, netlist_text, rows_bench  # noqa: E402
 
 # .meas reading and DEC's levels, as the row bench has them
 ROWS = rows_bench()
@@ -337,8 +336,7 @@ def corner_text(corner):
 
 
 def load_corners(root=ROOT):
-    data = tomllib.loads((root / LIMITS).read_text())
-    return {corner["name"]: corner_text(corner) for corner in data.get("corner", [])}
+    return {name: corner_text(corner) for name, corner in limits_corners(LIMITS, root).items()}
 
 
 # Runs of the whole sweep

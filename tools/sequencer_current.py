@@ -10,12 +10,12 @@ import re
 import shutil
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from tools.crossings import git_state  # noqa: E402
+from tools.record_rows import load_corners as limits_corners  # noqa: E402
 
 RESULTS = ROOT / "build" / "flow" / "results" / "ihp-sg13g2" / "pophit_sequencer" / "base"
 LIMITS = ROOT / "signoff" / "pophit.limits.toml"
@@ -454,7 +454,7 @@ def kit_path():
 
 
 def load_corners(names):
-    corners = {corner["name"]: corner for corner in tomllib.loads(LIMITS.read_text())["corner"]}
+    corners = limits_corners(LIMITS)
     settings = {}
     for name in names:
         if name not in corners:
