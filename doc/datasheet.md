@@ -186,6 +186,8 @@ routed design is timed with OpenSTA at the slow (1.08 V, 125 C) and the fast (1.
 Liberty corner, one at a time, each with a 5% derate and its extracted wires scaled by 11% up at
 slow and down at fast. The detailed router and the kit's KLayout DRC deck find no violation.
 
+The slacks below come from the flow bench of the same CI run.
+
 | Figure | Slow | Fast |
 |---|---|---|
 | Setup slack (ns) | 0.676 | 1.347 |

@@ -282,26 +282,29 @@ transistors. Stage 1 is still settling at the strobe and carries some history fr
 release, so NC alone does not set the trip. The model bench now replays the frontend's own NC and
 NR waveforms into the extracted discriminator and the latch, bisects the share of a 360 e- hit at
 which the latch trips, and adds that trip offset to the drift. The model then reads 2.8 to 5.7%
-below the transistors.
+below the transistors (model bench in the CI run of commit abf3332, schematic blocks with the
+extracted core).
 
 The first transistor bisection ran in the first row after the operating point, which trips about
-7% higher at tt (214 e- against 200 e- in the third row). The restore opens from its DC level
+7% higher at tt (214 e- against 200 e- in the third row, in scratch runs of the model bench's
+channel deck). The restore opens from its DC level
 there, and the preamplifier is still settling from it through the auto-zero. The bench now runs two
 quiet rows, which must both decide 0, and bisects the third.
 
 The noise at NC is dominated by the preamplifier over the window from the az release to the
-strobe (2.03 mV rms at tt, 2.47 mV at ff_hot, 0.76 mV at ss_cold). Between 1 and 10 MHz most of it
+strobe (same run, .noise estimates: 2.03 mV rms at tt, 2.47 mV at ff_hot, 0.76 mV at ss_cold). Between 1 and 10 MHz most of it
 comes from the VBPL mirror and the load device. The fake-hit figure at ff_hot (1.2e-7 per row) has
 less than a decade of margin to its 1e-6 limit, so this noise is the first thing to cut if VTH is
 lowered.
 
-At ff_hot the DC operating point of the noise deck shows about 49 pA of gate current from each
+At ff_hot the DC operating point of the model bench's noise deck shows about 49 pA of gate current from each
 clamp dummy (gate at VDD) into NC and NR. With 1 Gohm holders it lifted NC 53 mV above VREF, so the
 model bench uses 100 Mohm holders there. The frontend's transient shows no such ramp over a row.
 
 ## Live window
 
-The arrival sweep (`make arrival-sweep`) moves a 360 e- hit across one row. It decides a hit for
+The arrival sweep (`make arrival-sweep`, records/arrival_sweep.toml, schematic blocks with the
+extracted core) moves a 360 e- hit across one row. It decides a hit for
 arrivals from about 25 to 70 ns at tt, a 45 ns window rather than the 25 ns of the plan. The window
 opens about 15 ns before the az release. Stage 1's output is still settling from a hit that arrives
 late in the auto-zero when stage 2's auto-zero opens, and the part that stage 2 has not stored reaches
@@ -318,7 +321,8 @@ OpenROAD hung while saving the final report's image of the worst path, because t
 dummy loads leave a pin on no net. The configuration gives the tree builder its arguments in full
 with dummy loads left out. The flow script has its own time-outs so that a hang fails.
 
-The routed sequencer draws about 80 uA from VDDD in rows at tt and 98 uA at ff_hot, against the
+The routed sequencer draws about 80 uA from VDDD in rows at tt and 98 uA at ff_hot
+(`make sequencer-current`, records/sequencer_current.toml, routed netlist at transistor level), against the
 48 uA that the design review estimated from the flip-flops alone. The clock tree and the 21
 flip-flops at 100 MHz account for most of it, and OpenSTA's Liberty power estimate (78.6 uA at
 typical with 5% input activity) agrees. In power-down with CLK running it draws 0.57 uA at tt and
@@ -332,8 +336,8 @@ obvious next steps.
 The noise row (0.6 mV) is met, and the stretch limit (0.3 mV) is missed at ff_hot with 0.374 mV on
 the extracted core. At ff_hot the parts are stage 1 at the strobe (0.23 mV), stage 2's noise sampled
 at the az release (0.18 mV), the latch estimate (0.19 mV), the clamp's kT/C (0.11 mV) and C1's kT/C
-(0.07 mV). Three attempts were run on the noise bench at ff_hot with the schematic core, whose
-baseline reads 0.394 mV. The charge gain comes from the frontend bench at ff_hot on the same schematic.
+(0.07 mV). Three attempts were run on 2026-12-21 as scratch copies through the noise bench at ff_hot with
+the schematic core, whose baseline reads 0.394 mV. The charge gain comes from the frontend bench at ff_hot on the same schematic.
 
 | Attempt | Change to stage 1 | A1 A2 | Noise (mV rms) | Charge gain (uV/e-) |
 |---|---|---|---|---|
