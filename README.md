@@ -100,7 +100,9 @@ CI on a clean clone with an empty HOME (`.ci/run`, set-up, build, tests and both
 took 11 min 38 s of wall time and 67 CPU minutes (3991 s of user and system time) on 8 cores, as
 `/usr/bin/time` measured it, within the budget of 75 CPU minutes. The chain bench alone took
 1285 s in a CI run of 2026-12-20 and 1762 s here on the same design, so times vary between days
-by more than the margin left. Each ngspice run is one thread on a core of its own, so the time of a run, taken from the
+by more than the margin left. A second CI run on 2026-12-21, of a commit that changed only the
+record tools and the docs, gave the same figures in 12 min 28 s and 74.0 CPU minutes, just inside
+the budget. Each ngspice run is one thread on a core of its own, so the time of a run, taken from the
 stamps of its log files by `tools/bench_times.py`, stands for its CPU time. In that run:
 
 | Bench | Runs | CPU s | Longest run s |
