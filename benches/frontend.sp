@@ -66,7 +66,7 @@ xdisc vdd 0 nc nr o2p o2n az azb vbn vbp en enb rst pophit_disc_core
 .options method=gear reltol=1e-4 gmin=1e-15
 .control
 set num_threads=1
-save v(nc) v(in) v(out) v(vref) i(Vvdd)
+save v(nc) v(nr) v(in) v(out) v(vref) i(Vvdd)
 * A 0.2 ns step ceiling, rather than the 0.1 ns print step, halves the time of the quiet
 * wake-up. At ss_cold it moved the pedestal by 0.1 mV and the other figures by less.
 tran 0.1n 3.31u 0 0.2n
@@ -80,6 +80,10 @@ meas tran nc_2c find v(nc) at=3164n
 meas tran nc_2d find v(nc) at=3199n
 meas tran nc_3c find v(nc) at=3264n
 meas tran nc_3d find v(nc) at=3299n
+meas tran nr_2c find v(nr) at=3164n
+meas tran nr_2d find v(nr) at=3199n
+meas tran nr_3c find v(nr) at=3264n
+meas tran nr_3d find v(nr) at=3299n
 meas tran vin_op find v(in) at=3154n
 meas tran vout_op find v(out) at=3154n
 meas tran nc_1r find v(nc) at=3050.5n
@@ -95,9 +99,17 @@ meas tran idd avg i(Vvdd) from=3010n to=3110n
 let step = 1e3*((nc_1b - nc_1a) - (nc_2b - nc_2a))
 let pedestal = 1e3*(out_azrel - out_restored)
 let drift = 1e3*(nc_1s - nc_1r)
-let gain = 1e6*((nc_3d - nc_3c) - (nc_2d - nc_2c))/360
+* The gain is taken on NC - NR, where the discriminator decides. NR follows NC
+* through stage 1's pair, so the gain at NC alone and NR's share are printed beside it.
+let dnc = (nc_3d - nc_3c) - (nc_2d - nc_2c)
+let dnr = (nr_3d - nr_3c) - (nr_2d - nr_2c)
+let gain = 1e6*(dnc - dnr)/360
+let gain_nc = 1e6*dnc/360
+let follow = dnr/dnc
 let idd_ua = -1e6*idd
 echo "gain_uv_per_e = $&gain"
+echo "gain_nc_uv_per_e = $&gain_nc"
+echo "nr_follow = $&follow"
 echo "threshold_step_mv = $&step"
 echo "pedestal_mv = $&pedestal"
 echo "drift_mv = $&drift"
