@@ -13,7 +13,7 @@ PopHit loops: preamplifier slow feedback, its reset and restore modes, stage 2 a
 * supplies and references
 Vvdd vdd 0 {vdd}
 Ibias 0 ibias 1u
-Vvth vth_s 0 0.18
+Vvth vth_s 0 0.17
 Rvth vth_s vth 5k
 
 * static phases through 2 kohm: hold (feedback gate on OUT, k = 2 to 9), reset with
@@ -72,14 +72,16 @@ Iinj 0 fb dc 0 ac {iac}
 * With both loops in one netlist, gmin stepping fails at ss_cold and the transient
 * fallback leaves IN unsettled, so source stepping gets more steps.
 .options gmin=1e-15 itl1=2000 srcsteps=50
-* In hold the loop's only DC path at ss_cold is a few femtoamperes through the
-* feedback PMOS, and with the extracted core ngspice finds no operating point. A
-* 1 Tohm holder ties IN to its restore level, found first. Its 1 pS is about a
-* hundredth of the feedback PMOS's conductance in hold at tt and lies outside the loop,
-* so it matters only where that PMOS is as weak as at ss_cold, and there it can only
-* lower the hold loop's gain.
+* IN's holder. In a row IN keeps the level it had at the end of restore, but as a DC
+* state hold has no such memory: at ss_cold the junction current leaving IN exceeds
+* the femtoamperes of the feedback PMOS at Vsg = 0, and a 1 Tohm holder let IN sag
+* until OUT sat on its clamp. In hold the inductor ties IN to its restore level at DC
+* only. At 1e18 H its admittance is 1.6 fS at the sweep's 0.1 mHz and falls above, and
+* the hold loop's figures at ss_cold did not move with 1e21 H. In restore and reset
+* the 1 Tohm in series leaves IN to the feedback PMOS and the reset switch.
 .param in_guess=0.47
-Rhold in in_level 1t
+Lhold in in_series 1e18
+Rhold in_series in_level {1t*clamped + 1*(1-clamped)}
 Vhold in_level 0 {in_guess}
 
 * NC and NR float in hold with the clamp open, so 1 Tohm holders to VREF give them a
@@ -139,21 +141,32 @@ Iaz_zp 0 az_gp dc 0 ac {iinj}
 Iaz_zn 0 az_gn dc 0 ac {-iinj}
 
 * transmission gates, O2P to I2N and O2N to I2P
-XMaz_n1 az_i2n az_az az_gp 0 sg13_lv_nmos w=0.3u l=0.13u
+XMaz_n1 az_i2n az_az az_gp 0 sg13_lv_nmos w=0.6u l=0.13u
 XMaz_p1 az_i2n az_azb az_gp az_vdd sg13_lv_pmos w=0.6u l=0.13u
-XMaz_n2 az_i2p az_az az_gn 0 sg13_lv_nmos w=0.3u l=0.13u
+XMaz_n2 az_i2p az_az az_gn 0 sg13_lv_nmos w=0.6u l=0.13u
 XMaz_p2 az_i2p az_azb az_gn az_vdd sg13_lv_pmos w=0.6u l=0.13u
 
 .control
 set num_threads=1
 
-* restore state's operating point, the starting guess for hold
+* restore state's operating point, IN's level for hold
 alterparam restore_on=1
 reset
 op
 let in_restore = v(in)
+let out_restore = v(out)
+set out_restore_level = "$&out_restore"
+echo "out_restore_v = $&out_restore"
 alterparam in_guess = $&in_restore
 alterparam restore_on=0
+destroy all
+
+* OUT in hold against its restore level
+alterparam pre_on=0
+reset
+op
+let out_error = 1e3*(v(out) - $out_restore_level)
+echo "out_hold_error_mv = $&out_error"
 destroy all
 
 * slow feedback loop in hold, PRE low
