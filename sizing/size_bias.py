@@ -16,7 +16,12 @@ INPUT_L = 1.0
 
 CASCODE_CURRENT = 0.5e-6
 CASCODE_VSG = 0.41
-LOAD_HEADROOM = 0.26
+CASCODE_DIODE_W = 0.15
+CASCODE_DIODE_L = 3.0
+# the preamplifier load's finger, which the VBPL diode copies
+LOAD_UNIT_W = 1.0
+LOAD_UNIT_L = 4.0
+TABLE_L = 2.0
 
 REPLICA_CURRENT = 1.5e-6
 REPLICA_DENSITY_SHARE = 0.6
@@ -68,13 +73,22 @@ def main():
     diode = next(row for row in nmos_long.rows if row["id_per_w"] >= UNIT_CURRENT / 2.0)
     print(f"VBN diode 2/2 um at 1 uA: Vgs = {diode['vgs']:.3f} V, gm/ID = {diode['gm_id']:.1f}")
     p_diode = next(row for row in pmos.rows if row["id_per_w"] >= UNIT_CURRENT / 4.0)
-    print(f"VBP and VBPL diodes 4/2 um at 1 uA: Vsg = {p_diode['vgs']:.3f} V, gm/ID = {p_diode['gm_id']:.1f}")
+    print(f"VBP diode 4/2 um at 1 uA: Vsg = {p_diode['vgs']:.3f} V, gm/ID = {p_diode['gm_id']:.1f}")
+    # long devices are read from the 2 um table at the same W/L
+    load = next(row for row in pmos.rows
+                if row["id_per_w"] >= UNIT_CURRENT / (LOAD_UNIT_W * TABLE_L / LOAD_UNIT_L))
+    print(f"VBPL diode {LOAD_UNIT_W:g}/{LOAD_UNIT_L:g} um at 1 uA: Vsg = {load['vgs']:.3f} V, "
+          f"gm/ID = {load['gm_id']:.1f}")
 
-    target = CASCODE_VSG + LOAD_HEADROOM
-    point = point_at_vgs(pmos, target)
-    width = width_for(CASCODE_CURRENT, point["id_per_w"])
-    print(f"VBPC diode: W = {width:.2f} um, L = 2 um at {CASCODE_CURRENT * 1e6:g} uA, "
-          f"Vsg = {target:.2f} V, leaving {LOAD_HEADROOM * 1e3:.0f} mV across the load")
+    cascode = next(row for row in pmos.rows
+                   if row["id_per_w"] >= CASCODE_CURRENT / (CASCODE_DIODE_W * TABLE_L / CASCODE_DIODE_L))
+    headroom = cascode["vgs"] - CASCODE_VSG
+    print(f"VBPC diode: W = {CASCODE_DIODE_W:g} um, L = {CASCODE_DIODE_L:g} um at "
+          f"{CASCODE_CURRENT * 1e6:g} uA, Vsg = {cascode['vgs']:.2f} V, leaving {headroom * 1e3:.0f} mV "
+          f"across the load")
+    # The table is for 1 um wide devices. The schematic's 0.15 um diode gives 0.75 V at tt,
+    # which leaves 0.26 V across the load against its 0.25 V saturation voltage.
+    print("VBPC diode in the schematic at tt: Vsg = 0.75 V, 0.26 V across the load")
 
     density = REPLICA_DENSITY_SHARE * INPUT_CURRENT / INPUT_WIDTH
     width = width_for(REPLICA_CURRENT, density)

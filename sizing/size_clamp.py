@@ -13,8 +13,8 @@ from sizing.gmid import load_table  # noqa: E402
 AREA_CAP = 1.5e-15
 PERIMETER_CAP = 0.04e-15
 
-C_CL = 80e-15
-C_T = 8e-15
+C_CL = 100e-15
+C_T = 9.62e-15
 # part of C_R that the discriminator core takes to VDD for supply rejection
 C_R_SUPPLY = 6.3e-15
 C_STAGE1 = 15e-15

@@ -16,24 +16,28 @@ SLOPE_N = 1.35
 CURRENT = 5e-6
 INPUT_L = 1.0
 INPUT_GM_ID = 8.0
-LOAD_L = 2.0
-LOAD_UNIT_W = 4.0
+LOAD_L = 4.0
+LOAD_UNIT_W = 1.0
+# the tables stop at L = 2 um, so a long finger is read at the same W/L there
+TABLE_L = 2.0
 CASCODE_L = 0.3
 CASCODE_W = 5.0
 
 C_DIODE = 4e-15
-# IN's capacitance to OUT and to the rest in hold, read from an .ac run of the
-# schematic at tt with IN and OUT driven in turn. C_f is 1.06 fF, not the 0.4 fF
-# of a bare input device, because in hold the feedback PMOS's gate sits on OUT,
-# so its overlap on IN joins C_f, and IN's P+ diffusions (the feedback drain and the
-# dummy's source and drain) sit in the OUT-tied well. The dummy's channel, on
-# through hold, is most of the other 5.4 fF.
-C_F_HOLD = 1.06e-15
-C_IN_DEVICES_HOLD = 5.38e-15
+# IN's capacitance to OUT and to the rest in hold, from .ac runs of the schematic at
+# tt and 1 MHz in the hold state with two sensor capacitors (4 and 8 fF), which
+# separate C_f from the rest. The feedback PMOS's overlap and drain diffusion and the
+# input device's Cgd stay in C_f. The dummy sits in a well on VFB, so its diffusions
+# and channel load C_IN instead, where they cost about A_v times less. The same runs
+# give 1.18 fF for C_f with the dummy in the FB well, and A_v near 28.
+C_F_HOLD = 0.90e-15
+C_IN_DEVICES_HOLD = 2.2e-15
 C_OVERLAP_PER_UM = 0.36e-15
 
-C_CL = 80e-15
-C_NC = 107e-15
+C_CL = 100e-15
+C_NC = 128e-15
+# share of NC's step that NR follows through stage 1's pair (frontend bench at tt)
+NR_FOLLOW = 0.124
 C_OUT = 10e-15
 # leakage and gate current that the feedback PMOS carries at tt
 I_FEEDBACK = 1e-12
@@ -42,14 +46,16 @@ I_FEEDBACK = 1e-12
 R_RESTORE = 140e3
 
 
-def charge_gain(a_v, c_in, c_f, c_cl, c_nc):
-    """Charge gain at NC in V per electron, Miller term included."""
+def charge_gain(a_v, c_in, c_f, c_cl, c_nc, nr_follow=0.0):
+    """Charge gain in V per electron, Miller term included, on NC - NR when NR follows NC."""
     for name, value in (("a_v", a_v), ("c_in", c_in), ("c_f", c_f), ("c_cl", c_cl), ("c_nc", c_nc)):
         if not value > 0:
             raise ValueError(f"{name} must be positive, got {value}")
     if c_cl > c_nc:
         raise ValueError("C_CL is part of C_NC and cannot exceed it")
-    return Q * a_v / (c_in + (1 + a_v) * c_f) * c_cl / c_nc
+    if not 0 <= nr_follow < 1:
+        raise ValueError(f"nr_follow must lie in [0, 1), got {nr_follow}")
+    return Q * a_v / (c_in + (1 + a_v) * c_f) * c_cl / c_nc * (1 - nr_follow)
 
 
 def gm_id_at_density(table, id_per_w):
@@ -91,9 +97,9 @@ def main():
           f"Vgs = {point['vgs']:.3f} V, gm = {gm * 1e6:.1f} uS, Cgg = {c_gate * 1e15:.2f} fF, "
           f"A_v = {a_v:.1f}")
 
-    pmos_long = load_table("pmos", LOAD_L)
+    pmos_long = load_table("pmos", TABLE_L)
     load_w = LOAD_UNIT_W * CURRENT / 1e-6
-    load = gm_id_at_density(pmos_long, CURRENT / load_w)
+    load = gm_id_at_density(pmos_long, CURRENT / (load_w * TABLE_L / LOAD_L))
     print(f"load PMOS: W = {load_w:g} um as {load_w / LOAD_UNIT_W:.0f} fingers, L = {LOAD_L:g} um, "
           f"gm/ID = {load['gm_id']:.1f}, "
           f"Vsg = {load['vgs']:.3f} V")
@@ -109,10 +115,12 @@ def main():
           f"{C_OVERLAP_PER_UM * width * 1e15:.2f} fF")
     gain = charge_gain(a_v, c_in, c_f, C_CL, C_NC)
     gain_out = gain * C_NC / C_CL
+    gain_diff = charge_gain(a_v, c_in, c_f, C_CL, C_NC, NR_FOLLOW)
     print(f"C_IN = {c_in * 1e15:.2f} fF, C_f = {c_f * 1e15:.2f} fF, Miller (1 + A_v) C_f = "
           f"{(1 + a_v) * c_f * 1e15:.1f} fF")
-    print(f"charge gain: {gain_out * 1e6:.0f} uV/e- at OUT, {gain * 1e6:.0f} uV/e- at NC; "
-          f"360 e- gives {360 * gain * 1e3:.1f} mV at NC")
+    print(f"charge gain: {gain_out * 1e6:.0f} uV/e- at OUT, {gain * 1e6:.0f} uV/e- at NC, "
+          f"{gain_diff * 1e6:.0f} uV/e- on NC - NR with NR following {NR_FOLLOW:.3f}; "
+          f"360 e- gives {360 * gain_diff * 1e3:.1f} mV on NC - NR")
 
     settling = output_load(C_CL, C_NC, C_OUT) * (c_in + c_f) / (gm * c_f)
     print(f"closed-loop settling at OUT: tau = {settling * 1e9:.1f} ns")

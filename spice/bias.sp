@@ -29,7 +29,9 @@ XCvbp VDD VBP cap_cmim w=8u l=8u
 * barely moves the current. The cut sits in the drain, where its drop does not matter.
 * Both are kept small (shared drain, 0.3 um cut) because their junctions to VSS
 * couple a supply step into VBPL.
-XMld VBPL VBPL VDD VDD sg13_lv_pmos w=4u l=2u
+* The diode is one of the load's 1/4 um fingers, deep in strong inversion, so the noise
+* that the diode and its mirror put on the line stays small at the load.
+XMld VBPL VBPL VDD VDD sg13_lv_pmos w=1u l=4u
 XMlc1 VBPL EN nl2 VSS sg13_lv_nmos w=0.3u l=0.13u
 XMlk nl2 VFB nl1 VSS sg13_lv_nmos w=4u l=0.5u ng=2
 XMln1 nl1 VBN VSS VSS sg13_lv_nmos w=2u l=2u
@@ -37,8 +39,10 @@ XMoffl VBPL EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XCvbpl VDD VBPL cap_cmim w=24u l=24u
 
 * VBPC, cascode gate, 0.5 uA into a narrow diode, cascoded like VBPL
-* Vsg near 0.63 V leaves about 0.19 V across the load under the cascode.
-XMcd VBPC VBPC VDD VDD sg13_lv_pmos w=0.2u l=2u
+* Vsg near 0.77 V at ss_cold leaves about 0.22 V across the strong-inversion load,
+* just above its saturation voltage. VBPC much lower would let the output clamp,
+* whose gate is on VBPC, leak from OUT and cut the gain.
+XMcd VBPC VBPC VDD VDD sg13_lv_pmos w=0.15u l=3u
 XMcc1 VBPC EN nc2 VSS sg13_lv_nmos w=0.5u l=0.13u
 XMck nc2 VFB nc1 VSS sg13_lv_nmos w=2u l=0.5u
 XMcn1 nc1 VBN VSS VSS sg13_lv_nmos w=1u l=2u

@@ -3,13 +3,13 @@
 .subckt pophit_clamp VSS OUT NC NR VTH VREF CLAMP CLAMP_B THR THR_B
 
 * coupling and threshold capacitors, top plates on the floating NC and NR
-XCcl NC OUT cap_cmim w=7.25u l=7.25u
-XCt NC NT cap_cmim w=2.26u l=2.26u
+XCcl NC OUT cap_cmim w=8.11u l=8.11u
+XCt NC NT cap_cmim w=2.48u l=2.48u
 
 * reference side, C_CL plus C_T in one plate so NR matches NC
 * About 6 fF of it sits in the discriminator core as NR's capacitor to VDD,
 * so this plate is that much smaller than C_CL plus C_T.
-XCr NR VSS cap_cmim w=7.33u l=7.33u
+XCr NR VSS cap_cmim w=8.25u l=8.25u
 
 * clamp switches to VREF
 * L = 0.3 um lowers the threshold, so the switch still gives about 16 kohm at ss_cold

@@ -3,19 +3,20 @@
 .subckt pophit_preamp VDD VSS IN OUT PRE PRE_B EN EN_B VBN VBP VBPC VFB VBPL FB RESTORE RESTORE_B WAKE WAKE_B
 
 * cascoded load, 5 uA
-* The load is five 4/2 um fingers like the VBPL diode, because one wide device runs
-* 20% low through the width effect. The cascode is 5/0.3 um, so its gate charge
-* moves VBPC little when OUT swings.
+* The load is five 1/4 um fingers like the VBPL diode, deep in strong inversion
+* (gm/ID near 6 against the input device's 8), so its current noise stays below the
+* input device's. Fingers of the diode's width hold the mirror ratio. The cascode is
+* 5/0.3 um, so its gate charge moves VBPC little when OUT swings.
 * The power-down cut sits under the load, not at its source, because a drop there
 * would change with VDD and move the load current.
-XMload nb VBPL VDD VDD sg13_lv_pmos w=20u l=2u ng=5
+XMload nb VBPL VDD VDD sg13_lv_pmos w=5u l=4u ng=5
 XMcut nb2 EN_B nb VDD sg13_lv_pmos w=2u l=0.13u
 XMcas OUT VBPC nb2 VDD sg13_lv_pmos w=5u l=0.3u
 
 * input device, gm/ID near 8 for 40 uS with a 4 fF gate and A_v about 30
 XMin OUT IN VSS VSS sg13_lv_nmos w=0.6u l=1u
 
-* output clamp, off below about 0.95 V at tt
+* output clamp, off below about 0.85 V at tt
 * A saturating hit would take OUT to VDD, where the load and its cascode leave
 * saturation and kick VBPL and VBPC enough to move the next rows' operating point.
 * The clamp takes the load current instead, from VBPC + |VTP| up.
@@ -27,10 +28,16 @@ XMclp OUT VBPC VSS OUT sg13_lv_pmos w=4u l=0.3u
 * at Vsg = 0 at ff_hot. FB is OUT in the channel; the loops testbench opens the loop there.
 XMfb IN fg FB FB sg13_lv_pmos w=0.45u l=0.3u
 
-* dummy on IN, half the feedback PMOS's gate, in the same well
+* dummy on IN, in its own small well on VFB
 * Its gate moves the other way at the end of restore, so its channel takes back
-* the charge that the feedback channel releases into IN.
-XMdum IN dg IN FB sg13_lv_pmos w=0.225u l=0.3u
+* the charge that the feedback channel releases into IN. In the FB well its two
+* diffusions and its channel sat between IN and OUT, where the Miller factor made
+* them about 0.3 fF of C_f. VFB is the quiet replica of IN's restore level, so they
+* now load C_IN, and the gate-to-well charge still goes to a bias node, not to IN.
+* The width sets its overlap charge, which is the same at every corner, and the
+* length its channel charge, which is nearly gone at ss_cold. 0.21/0.295 um puts
+* the pedestal near -2 mV at ff_hot and +5 mV at ss_cold.
+XMdum IN dg IN VFB sg13_lv_pmos w=0.21u l=0.295u
 
 * feedback gate switches
 * The pull-up runs from FB, so the gate never sits above OUT and nothing over IN

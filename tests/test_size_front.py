@@ -25,6 +25,16 @@ def test_charge_gain_known_answer():
     assert gain * 1e6 == pytest.approx(200.8, abs=0.2)
 
 
+def test_charge_gain_on_nc_minus_nr():
+    # NR following a quarter of NC leaves three quarters of the 200.8 uV/e- at NC
+    gain = charge_gain(30, 5.5e-15, 0.4e-15, 80e-15, 107e-15, 0.25)
+    assert gain * 1e6 == pytest.approx(0.75 * 200.8, abs=0.2)
+    with pytest.raises(ValueError):
+        charge_gain(30, 5.5e-15, 0.4e-15, 80e-15, 107e-15, 1.0)
+    with pytest.raises(ValueError):
+        charge_gain(30, 5.5e-15, 0.4e-15, 80e-15, 107e-15, -0.1)
+
+
 def test_charge_gain_miller_term_counts():
     without = charge_gain(30, 5.5e-15, 1e-21, 80e-15, 80e-15)
     with_miller = charge_gain(30, 5.5e-15, 0.4e-15, 80e-15, 80e-15)
