@@ -11,7 +11,7 @@ PopHit whole channel with the sequencer: wake-up, rows of 0 to 16400 e-, power-d
 .include ../spice/drivers.sp
 .include sequencer_cosim.inc
 
-.param vth_v = 0.18
+.param vth_v = 0.17
 .param q_e = 1.602e-19
 .param t_edge = 150p
 
@@ -58,7 +58,9 @@ I_leak in 0 {ileak}
 .param i360 = {360 * q_e / 5n}
 .param i1640 = {1640 * q_e / 5n}
 .param i16400 = {16400 * q_e / 5n}
-I_charge in 0 pwl(0 0
+* The pulses run through a 0 V source so that their charge can be integrated
+V_charge in charge 0
+I_charge charge 0 pwl(0 0
 + {t_row1 + 155n} 0 {t_row1 + 155n + 100p} {i360} {t_row1 + 160n - 100p} {i360} {t_row1 + 160n} 0
 + {t_row1 + 255n} 0 {t_row1 + 255n + 100p} {i1640} {t_row1 + 260n - 100p} {i1640} {t_row1 + 260n} 0
 + {t_row1 + 455n} 0 {t_row1 + 455n + 100p} {i360} {t_row1 + 460n - 100p} {i360} {t_row1 + 460n} 0
@@ -81,7 +83,7 @@ C_ready ready 0 5f
 set num_threads=1
 * d_cosim reads the compiled sequencer from the run folder
 shell ln -sf $ROOT/build/rtl/sequencer.vvp sequencer.vvp
-save v(hit) v(ready) v(pd) v(vddd) i(v_vdd) v(xdut.nc) v(xdut.nr) v(xdut.out)
+save v(hit) v(ready) v(pd) v(vddd) i(v_vdd) v(xdut.nc) v(xdut.nr) v(xdut.out) i(v_charge)
 tran 1n 8230n
 
 let half = 0.5 * v(vddd)[0]
@@ -164,6 +166,12 @@ meas tran z12 find input_diff at=4655.5n
 meas tran m13 find input_diff at=8204.5n
 meas tran z13 find input_diff at=8155.5n
 
+* Gain on NC - NR from row 5 (360 e-, after the empty row 4) against row 4, for the
+* charge that row 5's pulse really injects with its ramps
+meas tran q_row5 integ i(v_charge) from=3965n to=3980n
+let injected = q_row5 / 1.602e-19
+let chain_gain = 1e6 * ((m5 - z5) - (m4 - z4)) / injected
+
 * OUT at the end of restore after 16400 e- (row 10) against a quiet row (row 2)
 meas tran out_quiet find v(xdut.out) at=3624.8n
 meas tran out_after_big find v(xdut.out) at=4424.8n
@@ -211,6 +219,8 @@ echo "input_mv_row10_360e = $&margin10"
 echo "input_mv_row11_1640e = $&margin11"
 echo "input_mv_row12_0e = $&margin12"
 echo "input_mv_row1_wake2_360e = $&margin13"
+echo "injected_e = $&injected"
+echo "chain_gain_uv_per_e = $&chain_gain"
 echo "restore_error_mv = $&restore_error"
 echo "flag_errors = $&flag_errors"
 echo "wrong_decisions = $&wrong"

@@ -305,8 +305,10 @@ def frontend(folder, header, netlist):
     hit_e = deck_parameter(source, r"\bqhit\s*=\s*(\S+)", "qhit") / ELECTRON
     text = frontend_deck(source, header, netlist, "frontend_nodes.txt")
     figures = read_figures(run_spice(folder, "frontend", text),
-                           ("gain_uv_per_e", "threshold_step_mv", "drift_mv"),
-                           positive=("gain_uv_per_e", "threshold_step_mv"))
+                           ("gain_uv_per_e", "threshold_step_mv", "threshold_step_input_mv",
+                            "drift_mv", "drift_input_mv"),
+                           positive=("gain_uv_per_e", "threshold_step_mv",
+                                     "threshold_step_input_mv"))
     nodes = read_table(folder / "frontend_nodes.txt", 3)
     return figures, vth, hit_e, row_start, nodes
 
@@ -408,7 +410,7 @@ def replay_trip(folder, header, netlist, nodes, row_start, vdd):
 # Preamplifier noise
 
 NOISE_DECK = """\
-PopHit preamplifier noise: IN in the restore state, NC in the hold state
+PopHit preamplifier noise: IN in the restore state, NC - NR in the hold state
 
 .include {header}
 .include {netlist}
@@ -466,14 +468,21 @@ xpre vdd 0 in out pre preb en enb vbn vbp vbpc vfb vbpl out rst rstb wake wakeb 
 xclamp 0 out nc nr vth vref clamp clampb thr thrb pophit_clamp
 xdisc vdd 0 nc nr o2p o2n az azb vbn vbp en enb rst pophit_disc_core
 
-* Holders for the hold state's floating nodes. IN's DC path is femtoamperes
-* through the feedback PMOS at ss_cold, so 1 Tohm ties it to its restore level.
+* IN's holder. In a row IN keeps the level it had at the end of restore, but as a
+* DC state hold has no such memory: at ss_cold the junction current leaving IN
+* exceeds the femtoamperes of the feedback PMOS at Vsg = 0, and a 1 Tohm holder let
+* IN sag until OUT sat on its clamp. In hold the inductor ties IN to its restore
+* level at DC only. At 1e12 H it is above 6 Tohm from 1 Hz up, and hundreds of times
+* IN's own impedance wherever the window's weight exceeds 1e-10. In restore the
+* 1 Tohm in series leaves IN to the feedback PMOS.
+Lhold in in_series 1e12
+Rhold in_series in_hold {{1t*restore_on + 1*(1-restore_on)}}
+Vhold in_hold 0 {{in_level}}
+
 * NC and NR get 100 Mohm to VREF, because at ff_hot the operating point has about
 * 50 pA of gate current from each clamp dummy (gate at VDD), which 1 Gohm turned
 * into 53 mV. Their pole near 15 kHz lies where the window's weight is 2e-5, and
 * their own noise over the window is about 20 uV.
-Rhold in in_hold 1t
-Vhold in_hold 0 {{in_level}}
 Rhold_nc nc vref 100meg
 Rhold_nr nr vref 100meg
 
@@ -483,11 +492,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* restore state: IN's level, its noise and its capacitance
+* restore state: IN's and OUT's level, IN's noise and its capacitance
 op
 let in_restore = v(in)
 set restore_level = "$&in_restore"
 echo "in_restore_v = $restore_level"
+let out_restore = v(out)
+echo "out_restore_v = $&out_restore"
+set out_restore_level = "$&out_restore"
 noise v(in) vsensor dec 20 {f_low} {f_high} 1
 setplot noise2
 print all
@@ -501,19 +513,25 @@ let cap_in = imag(1/v(in))/(2*pi*frequency)
 echo "cap_in_f = $&cap_in"
 destroy all
 
-* hold state
+* hold state, from IN's restore level
 alterparam probe = 0
 alterparam restore_on = 0
 alterparam in_level = $restore_level
 reset
 op
+let out_hold = v(out)
+let out_error = 1e3*(v(out) - $out_restore_level)
+echo "out_hold_v = $&out_hold"
+echo "out_hold_error_mv = $&out_error"
 let nc_level = v(nc) - v(vref)
 echo "nc_hold_offset_v = $&nc_level"
-noise v(nc) vsensor dec 20 {f_low} {f_high} 1
+noise v(nc,nr) vsensor dec 20 {f_low} {f_high} 1
 setplot noise2
 print all
 setplot noise1
-wrdata hold_nc.txt onoise_spectrum
+wrdata hold_input.txt onoise_spectrum
+* every device's spectrum, for the noise breakdown
+wrdata hold_devices.txt all
 .endc
 .end
 """
@@ -522,12 +540,16 @@ wrdata hold_nc.txt onoise_spectrum
 # devices' own gate-resistance poles
 CAP_FREQUENCY = 10e9
 
+# OUT's largest distance in hold from its restore level
+HOLD_ERROR_MV = 5.0
+
 
 def preamp_noise(folder, header, netlist, vth):
     text = NOISE_DECK.format(header=header, netlist=netlist, vth=vth, f_low=NOISE_F_LOW,
                              f_high=NOISE_F_HIGH, f_cap=CAP_FREQUENCY)
     output = run_spice(folder, "preamp_noise", text)
-    values = read_figures(output, ("in_restore_v", "cap_in_f", "nc_hold_offset_v"),
+    values = read_figures(output, ("in_restore_v", "cap_in_f", "nc_hold_offset_v",
+                                   "out_restore_v", "out_hold_v", "out_hold_error_mv"),
                           positive=("in_restore_v", "cap_in_f"))
     if abs(values["nc_hold_offset_v"]) > 0.01:
         raise BenchError(f"NC sits {values['nc_hold_offset_v']:.3g} V from VREF in hold")
@@ -537,14 +559,23 @@ def preamp_noise(folder, header, netlist, vth):
         raise BenchError("the noise deck did not print both summaries")
     read_noise_totals(output)
     restore = read_table(folder / "restore_in.txt", 2)
-    hold = read_table(folder / "hold_nc.txt", 2)
+    hold = read_table(folder / "hold_input.txt", 2)
     return {
         "window": cds_noise(hold[:, 0], hold[:, 1], WINDOW),
         # Noise slower than the row is common to the restore and the rest of the row
         # and leaves no charge behind, so the sampled part starts at 1 MHz.
         "restore_in": band_noise(restore[:, 0], restore[:, 1], noise_bench.F_LOW),
         "cap_in": values["cap_in_f"],
+        "out_restore": values["out_restore_v"],
+        "out_hold_error_mv": values["out_hold_error_mv"],
     }
+
+
+def check_hold_point(error_mv):
+    """OUT in hold must rest within HOLD_ERROR_MV of its restore level."""
+    if not math.isfinite(error_mv) or abs(error_mv) > HOLD_ERROR_MV:
+        raise BenchError(f"OUT in hold sits {error_mv:.4g} mV from its restore level "
+                         f"(at most {HOLD_ERROR_MV:g} mV)")
 
 
 # Transistor channel
@@ -605,7 +636,7 @@ C_dec dec 0 2f
 
 .control
 set num_threads=1
-save v(dec) v(xdut.nc) v(vddd)
+save v(dec) v(xdut.nc) v(xdut.nr) v(vddd)
 
 * The first row after the operating point is not a row like the others: the restore
 * opens from its DC level, and the preamplifier is still settling from it through the
@@ -614,13 +645,14 @@ save v(dec) v(xdut.nc) v(vddd)
 * goes into the third row, after two quiet rows that must decide 0. The probe's
 * response is a difference of two runs, and the second row serves for it.
 
-* NC over the window without and with the restore probe
+* NC - NR over the window without and with the restore probe
 foreach probe 0 {restore_probe}
   alterparam restore_e = $probe
   reset
   tran 0.2n {probe_at[92]}
-  meas tran nc_open find v(xdut.nc) at={probe_at[40.5]}
-  meas tran nc_strobe find v(xdut.nc) at={probe_at[89.5]}
+  let input = v(xdut.nc) - v(xdut.nr)
+  meas tran nc_open find input at={probe_at[40.5]}
+  meas tran nc_strobe find input at={probe_at[89.5]}
   let window_mv = 1e3 * (nc_strobe - nc_open)
   echo "window_$probe = $&window_mv"
   destroy all
@@ -734,49 +766,61 @@ def measure(env, figures):
     """Every block figure and the transistor threshold, added to figures as they come."""
     folder, header, netlist = env["folder"], env["header"], env["netlist"]
 
-    # Front end and the discriminator's trip
+    # Front end and the discriminator's trip, all on NC - NR
     front, vth, hit_e, row_start, nodes = frontend(folder, header, netlist)
     gain = front["gain_uv_per_e"]
-    step = front["threshold_step_mv"]
-    figures.update(gain_uv_per_e=gain, threshold_step_mv=step, vth_v=vth,
-                   threshold_mv_per_v=step / vth, drift_mv=front["drift_mv"])
+    step = front["threshold_step_input_mv"]
+    figures.update(gain_uv_per_e=gain, threshold_step_mv=front["threshold_step_mv"],
+                   threshold_step_input_mv=step, vth_v=vth, threshold_mv_per_v=step / vth,
+                   drift_mv=front["drift_mv"], drift_input_mv=front["drift_input_mv"])
     share = replay_trip(folder, header, netlist, nodes, row_start, env["vdd"])
     threshold_blocks_e = hit_e * share
-    # The offset is the frontend's zero-charge drift at NC plus the discriminator's
-    # trip offset, which is what the discriminator and latch need beyond the NC
-    # figures when they run on the frontend's own NC and NR waveforms. Most of it is
-    # stage 1's output, which is still settling at the strobe.
+    # The offset is the frontend's zero-charge drift on NC - NR plus the discriminator's
+    # trip offset, which is what the discriminator and latch need beyond the front
+    # end's figures when they run on the frontend's own NC and NR waveforms. Most of
+    # it is stage 1's output, which is still settling at the strobe.
     offset = step - gain * 1e-3 * threshold_blocks_e
     figures.update(threshold_blocks_e=threshold_blocks_e,
-                   trip_offset_mv=offset - front["drift_mv"], offset_mv=offset)
+                   trip_offset_mv=offset - front["drift_input_mv"], offset_mv=offset)
 
-    # Noise at NC
+    # Noise on NC - NR, from the hold state's operating point
     disc = noise_bench.measure(folder, header, netlist, env["vdd"], env["kelvin"])
     figures["noise_disc_mv"] = disc["total"] * 1e3
     preamp = preamp_noise(folder, header, netlist, vth)
+    figures.update(out_restore_v=preamp["out_restore"],
+                   out_hold_error_mv=preamp["out_hold_error_mv"])
+    check_hold_point(preamp["out_hold_error_mv"])
     figures["noise_preamp_mv"] = preamp["window"] * 1e3
     figures["enc_e"] = figures["noise_preamp_mv"] / (gain * 1e-3)
     # The restore leaves its noise on IN as a charge (IN's rms voltage in restore times
     # IN's capacitance), and the probe gives the share of such a charge that still
-    # moves NC over the window.
+    # moves NC - NR over the window.
     threshold_transistor_e, residue_mv_per_e = channel(folder, header, netlist, vth)
     restore_charge_e = preamp["cap_in"] * preamp["restore_in"] / ELECTRON
     figures.update(restore_noise_in_mv=preamp["restore_in"] * 1e3,
                    cap_in_ff=preamp["cap_in"] * 1e15, restore_charge_e=restore_charge_e,
                    restore_residue_uv_per_e=residue_mv_per_e * 1e3,
                    noise_reset_mv=abs(residue_mv_per_e) * restore_charge_e)
-    figures["noise_nc_mv"] = noise_bench.combine(
+    figures["noise_input_mv"] = noise_bench.combine(
         [figures[name] for name in ("noise_disc_mv", "noise_preamp_mv", "noise_reset_mv")])
+    figures["enc_total_e"] = enc_total(figures["noise_input_mv"], gain)
 
     # Transistor threshold
     figures["threshold_transistor_e"] = threshold_transistor_e
+
+
+def enc_total(noise_mv, gain_uv_per_e):
+    """Equivalent noise charge in electrons of a noise in mV rms at a gain in uV/e-."""
+    if gain_uv_per_e <= 0 or noise_mv < 0 or not math.isfinite(noise_mv):
+        raise BenchError(f"no equivalent charge for {noise_mv} mV at {gain_uv_per_e} uV/e-")
+    return noise_mv / (gain_uv_per_e * 1e-3)
 
 
 def model_parameters(figures):
     return {"gain_uv_per_e": figures["gain_uv_per_e"],
             "threshold_mv_per_v": figures["threshold_mv_per_v"],
             "offset_mv": figures["offset_mv"],
-            "noise_mv": figures["noise_nc_mv"],
+            "noise_mv": figures["noise_input_mv"],
             "seed": SEED}
 
 

@@ -10,7 +10,7 @@ PopHit channel held in power-down: VDD current and IBIAS pin current
 .include ../spice/latch.sp
 .include ../spice/drivers.sp
 
-.param vth_v = 0.18
+.param vth_v = 0.17
 .param vddd_drop = 0
 
 V_vdd vdd 0 {vdd}

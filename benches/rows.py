@@ -44,7 +44,7 @@ PopHit whole channel with the sequencer: one wake-up, then {rows} rows of seeded
 .include {root}/spice/channel.sp
 .include {root}/benches/sequencer_cosim.inc
 
-.param vth_v = 0.18
+.param vth_v = 0.17
 .param q_e = 1.602e-19
 .param t_edge = 150p
 .param i360 = {{360 * q_e / 5n}}

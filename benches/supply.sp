@@ -12,7 +12,7 @@ PopHit channel: threshold shift for a 20 mV VDD step between auto-zero and the s
 
 .options reltol=1e-4 method=gear
 
-.param vth_v = 0.18
+.param vth_v = 0.17
 .param q_e = 1.602e-19
 .param t_edge = 150p
 .param electrons = 0

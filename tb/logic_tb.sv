@@ -5,7 +5,7 @@ module logic_tb;
 
     localparam int    WAKE_CYCLES = 300;
     localparam int    ROW_CYCLES = 10;
-    localparam real   VTH = 0.18;
+    localparam real   VTH = 0.17;
     localparam real   CLEAR_SIGMAS = 6.0;
     localparam int    SHOWN_FAILURES = 10;
 

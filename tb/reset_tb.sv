@@ -21,7 +21,7 @@ module reset_tb;
     );
 
     pophit_channel channel (
-        .in_charge_e(in_charge_e), .vth(0.18),
+        .in_charge_e(in_charge_e), .vth(0.17),
         .bias_en(bias_en), .pre(pre), .restore(restore), .hold(hold), .clamp(clamp),
         .az(az), .thr(thr), .strobe(strobe), .dec(dec)
     );

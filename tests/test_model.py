@@ -203,7 +203,7 @@ def test_frontend_deck_takes_signoff_cells():
 
 def test_frontend_threshold_voltage_read():
     source = (ROOT / "benches" / "frontend.sp").read_text()
-    assert model.deck_parameter(source, r"^Vvth\s.*\s(\S+)\)\s*$", "VTH") == pytest.approx(0.18)
+    assert model.deck_parameter(source, r"^Vvth\s.*\s(\S+)\)\s*$", "VTH") == pytest.approx(0.17)
     with pytest.raises(model.BenchError):
         model.deck_parameter("no such line", r"^Vvth\s.*\s(\S+)\)\s*$", "VTH")
 
@@ -274,7 +274,8 @@ def test_command_fails_without_environment(tmp_path):
 
 # equivalent noise charge record
 
-ENC_LOG = "noise_preamp_mv = 2.0346\nnoise_nc_mv = 2.0682\nenc_e = 25.261\ngain_uv_per_e = 80.543\n"
+ENC_LOG = ("noise_preamp_mv = 2.0346\nnoise_input_mv = 2.0682\nenc_e = 25.261\n"
+           "enc_total_e = 25.68\ngain_uv_per_e = 80.543\n")
 
 
 def test_enc_figures_read():
@@ -319,3 +320,75 @@ def test_enc_clean_tree():
     assert enc.source_fields("commit abc1234 with uncommitted changes to README.md") == (
         "abc1234", False)
     assert enc.source_fields("outside a git checkout") == ("", False)
+
+
+# hold operating point and the noise on NC - NR
+
+def test_hold_point_within_bounds_passes_in_both_signs():
+    for error in (0.0, 4.9, -4.9):
+        model.check_hold_point(error)
+
+
+def test_hold_point_beyond_bounds_fails():
+    for error in (5.1, -5.1, 380.0, float("nan")):
+        with pytest.raises(model.BenchError, match="restore level"):
+            model.check_hold_point(error)
+
+
+def test_enc_total_known_answer():
+    assert model.enc_total(1.2, 80.0) == pytest.approx(15.0)
+    assert model.enc_total(2.4, 80.0) == pytest.approx(30.0)
+    with pytest.raises(model.BenchError):
+        model.enc_total(1.2, 0.0)
+    with pytest.raises(model.BenchError):
+        model.enc_total(float("nan"), 80.0)
+
+
+def test_noise_deck_holds_in_at_its_restore_level_and_reads_nc_minus_nr():
+    text = model.NOISE_DECK.format(header="h", netlist="n", vth=0.18, f_low=1, f_high=1e11,
+                                   f_cap=1e10)
+    assert "noise v(nc,nr) vsensor" in text
+    assert "noise v(nc) " not in text
+    assert "Lhold in in_series 1e12" in text
+    assert "alterparam in_level = $restore_level" in text
+    assert 'echo "out_hold_error_mv = $&out_error"' in text
+    assert "wrdata hold_devices.txt all" in text
+    # the holder's series resistance is 1 Tohm in restore and 1 ohm in hold
+    assert "{1t*restore_on + 1*(1-restore_on)}" in text
+
+
+def test_channel_window_on_nc_minus_nr():
+    assert "let input = v(xdut.nc) - v(xdut.nr)" in model.CHANNEL_DECK
+    assert "find input at={probe_at[40.5]}" in model.CHANNEL_DECK
+
+
+def test_model_noise_is_the_input_noise():
+    figures = {"gain_uv_per_e": 80.0, "threshold_mv_per_v": 65.0, "offset_mv": -1.0,
+               "noise_input_mv": 1.1}
+    assert model.model_parameters(figures)["noise_mv"] == 1.1
+
+
+def test_enc_reads_the_total():
+    assert enc.parse_figures(ENC_LOG)["enc_total_e"] == pytest.approx(25.68)
+    with pytest.raises(ValueError, match="enc_total_e"):
+        enc.parse_figures(ENC_LOG.replace("enc_total_e = 25.68\n", ""))
+
+
+FRONTEND_LOG = ("gain_uv_per_e = 87.82\nthreshold_step_mv = 13.31\n"
+                "threshold_step_input_mv = 11.74\ndrift_mv = -1.29\ndrift_input_mv = -1.01\n")
+
+
+def test_frontend_reads_the_figures_on_nc_minus_nr(tmp_path, monkeypatch):
+    (tmp_path / "frontend_nodes.txt").write_text(
+        "time v(nc) v(nr)\n0 0.34 0.34\n1e-9 0.34 0.34\n")
+    monkeypatch.setattr(model, "run_spice", lambda folder, name, text: FRONTEND_LOG)
+    figures, vth, hit_e, row_start, nodes = model.frontend(tmp_path, "h", "n")
+    assert figures["threshold_step_input_mv"] == pytest.approx(11.74)
+    assert figures["drift_input_mv"] == pytest.approx(-1.01)
+    assert vth == pytest.approx(0.17)
+    assert hit_e == pytest.approx(360, rel=1e-3)
+
+    monkeypatch.setattr(model, "run_spice", lambda folder, name, text: FRONTEND_LOG.replace(
+        "threshold_step_input_mv = 11.74\n", ""))
+    with pytest.raises(model.BenchError, match="threshold_step_input_mv"):
+        model.frontend(tmp_path, "h", "n")

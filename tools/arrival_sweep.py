@@ -56,7 +56,7 @@ PopHit channel: one row with {electrons} e- arriving at {arrival_ps} ps
 
 .options reltol=1e-4 method=gear
 
-.param vth_v = 0.18
+.param vth_v = 0.17
 .param q_e = 1.602e-19
 .param t_edge = 150p
 .param i_charge = {{{electrons} * q_e / {pulse_ps}p}}

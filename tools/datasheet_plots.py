@@ -154,7 +154,7 @@ def plot_scurves(model_folders, path, run_name):
         axis.axvline(figures["threshold_transistor_e"], color=line.get_color(), linestyle=":", linewidth=1)
     axis.set_xlabel("charge on IN (e-)")
     axis.set_ylabel("hits (% of rows)")
-    axis.set_title(f"Model S-curves at VTH = 0.18 V, transistor 50% points dotted\n{run_name}", fontsize=8)
+    axis.set_title(f"Model S-curves at VTH = 0.17 V, transistor 50% points dotted\n{run_name}", fontsize=8)
     axis.legend(fontsize=8)
     axis.grid(alpha=0.3)
     figure.tight_layout()
