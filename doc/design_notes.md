@@ -354,6 +354,35 @@ specification's minimum. The longer loads also slow stage 1, which narrows the l
 change would need the core redrawn and every row run again, so the stretch row stays unmet and
 listed, with the combination as the candidate.
 
+## Figures where the discriminator decides
+
+**Gain taken at NC alone.** The frontend bench took the charge gain from NC, but the
+discriminator decides on NC - NR, and NR followed NC by 15.5% at ff_hot through stage 1's input
+pair and its shared tail. The row read 69.4 uV/e- at ff_hot while NC - NR gave 58.6 uV/e-, below the
+specification's 60 (frontend bench at ff_hot on the landed design, extracted core). The bench now
+takes the gain on NC - NR and prints the gain at NC and NR's share beside it. The model's noise,
+gain, threshold slope, offset and restore residue are taken on NC - NR as well.
+
+**Hold point railed at ss_cold.** The model bench's noise deck and the loops bench tied IN to its
+restore level through 1 Tohm in hold. At ss_cold the junction current leaving IN exceeds what the
+feedback PMOS carries at Vsg = 0, so IN sagged to 0.408 V and OUT sat on its clamp, 380 mV above its
+restore level (17 mV high at tt). The ss_cold noise, ENC and hold loop all came from that railed
+point. An inductor of 1e12 H (1e18 H in the loops bench) now holds IN at its restore level at DC
+only, and each bench fails when OUT in hold is more than 5 mV from its restore level. The first
+version ran the inductor straight to the holder's level, so it also forced IN in the restore state
+(0.47 V instead of 0.522 V at ss_cold). A series resistor of 1 Tohm in restore and 1 ohm in hold
+fixed it. On the landed design the hold loop at ss_cold went from a gain of 0.017 with no crossover
+to a gain of 5.1 with 171 degrees of margin, and the preamplifier's ENC at ss_cold from 10.5 to
+23.1 e- (scratch runs of the model and loops benches at each corner).
+
+**Threshold switches overlapped.** THR_B was one inverter and THR two inverters from THR_D, so both
+threshold switches conducted for about 80 ps at every k = 0 edge. The extra charge drawn from VTH
+was only 0.06 to 0.24 fC per row, 3 to 11% of NT's own charge, because the half-on switch and the
+source resistance limit the crowbar to about 11 uA. The design review's 2 fC estimate did not hold
+in simulation. A cross-coupled NOR pair with two inverters on each side now breaks before it makes.
+A row on the gap between the drives guards it, because a bound on the drawn charge cannot resolve
+an overlap this small.
+
 ## CI time
 
 The first CI run with the model and flow benches took 92 CPU minutes, against a budget of 75. The
