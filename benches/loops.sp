@@ -141,9 +141,9 @@ Iaz_zp 0 az_gp dc 0 ac {iinj}
 Iaz_zn 0 az_gn dc 0 ac {-iinj}
 
 * transmission gates, O2P to I2N and O2N to I2P
-XMaz_n1 az_i2n az_az az_gp 0 sg13_lv_nmos w=0.6u l=0.13u
+XMaz_n1 az_i2n az_az az_gp 0 sg13_lv_nmos w=0.3u l=0.13u
 XMaz_p1 az_i2n az_azb az_gp az_vdd sg13_lv_pmos w=0.6u l=0.13u
-XMaz_n2 az_i2p az_az az_gn 0 sg13_lv_nmos w=0.6u l=0.13u
+XMaz_n2 az_i2p az_az az_gn 0 sg13_lv_nmos w=0.3u l=0.13u
 XMaz_p2 az_i2p az_azb az_gn az_vdd sg13_lv_pmos w=0.6u l=0.13u
 
 .control

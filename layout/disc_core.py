@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Draws the discriminator core pophit_disc_core from the kit's PCells into build/layout."""
 
-import argparse
 import json
 import os
 import subprocess
@@ -11,6 +10,7 @@ from pathlib import Path
 import gdstk
 
 ROOT = Path(__file__).resolve().parent.parent
+OUT = ROOT / "build" / "layout"
 TOP = "pophit_disc_core"
 
 # layer, datatype
@@ -139,7 +139,7 @@ ROWS = [
              tap("ntap1", "VDD", "VDD"),
              gap(WELL_GAP),
              tap("ntap1", "tail1", "tail1"),
-             pair("pmos", 1.0, 0.4, "tail1", "o1n", "o1p", "INP", "INN", "tail1"),
+             pair("pmos", 1.25, 0.5, "tail1", "o1n", "o1p", "INP", "INN", "tail1"),
              tap("ntap1", "tail1", "tail1"),
          ]),
     "array",
@@ -151,9 +151,9 @@ ROWS = [
              mos("nmos", 2, 0.13, ["VSS", "ns2"], ["EN"]),
              mos("nmos", 8, 2, ["ns2", "tail2", "ns2", "tail2", "ns2"], ["VBN"] * 4),
              tap("ptap1", "VSS"),
-             mos("nmos", 0.6, 0.13, ["i2n", "O2P"], ["AZ"]),
+             mos("nmos", 0.3, 0.13, ["i2n", "O2P"], ["AZ"]),
              pair("nmos", 0.75, 1, "tail2", "O2N", "O2P", "i2p", "i2n"),
-             mos("nmos", 0.6, 0.13, ["O2N", "i2p"], ["AZ"]),
+             mos("nmos", 0.3, 0.13, ["O2N", "i2p"], ["AZ"]),
              tap("ptap1", "VSS"),
          ]),
     dict(axis=3.5, lower=["AZ_B"],
@@ -226,10 +226,10 @@ def pcell_requests():
     return [[name, pcell, params] for name, (pcell, params) in requests.items()]
 
 
-def build_pcells(out):
-    out.mkdir(parents=True, exist_ok=True)
-    request_path = out / "pcells.json"
-    gds_path = out / "pcells.gds"
+def build_pcells():
+    OUT.mkdir(parents=True, exist_ok=True)
+    request_path = OUT / "pcells.json"
+    gds_path = OUT / "pcells.gds"
     request_path.write_text(json.dumps(pcell_requests(), indent=1))
     python = os.environ.get("PYTHON_EXE")
     if not python:
@@ -323,22 +323,13 @@ def draw_row(core, row, y, runs):
     # both nets pass the same neighbours.
     partner = {a: b for pair in PAIRS for a, b in (pair, pair[::-1])}
     spans = {}
-    vias = {}
     for net, rx, ry, direction in risers:
         track = tracks[(net, direction)]
         end = track
         if (partner.get(net), direction) in tracks:
             end = max(track * direction, tracks[(partner[net], direction)] * direction) * direction
         core.rect(METAL1, rx - 0.08, ry, rx + 0.08, end)
-        # A strip and a dummy gate of the same net closer than V1.b allows share one via.
-        placed = vias.setdefault((net, track), [])
-        near = [x for x in placed if abs(x - rx) < 0.41]
-        if near:
-            core.rect(METAL1, min(near[0], rx) - 0.105, track - 0.145, max(near[0], rx) + 0.105,
-                      track + 0.145)
-        else:
-            core.via1(rx, track)
-            placed.append(rx)
+        core.via1(rx, track)
         low, high = spans.get((net, track), (rx, rx))
         spans[(net, track)] = (min(low, rx), max(high, rx))
     for net, direction, track in shields:
@@ -462,12 +453,7 @@ def draw_spines(core, runs):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", type=Path, default=ROOT / "build" / "layout",
-                        help="folder for the GDS and the PCell cache (default build/layout)")
-    out = parser.parse_args().out.resolve()
-
-    core = Core(build_pcells(out))
+    core = Core(build_pcells())
     runs = {}
     top = 0.0
     for row in ROWS:
@@ -482,9 +468,9 @@ def main():
 
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(core.top, *core.top.dependencies(True))
-    path = out / f"{TOP}.gds"
+    path = OUT / f"{TOP}.gds"
     library.write_gds(str(path))
-    print(f"wrote {path}")
+    print(f"wrote {path.relative_to(ROOT)}")
 
 
 if __name__ == "__main__":

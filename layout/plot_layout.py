@@ -1,6 +1,5 @@
 """Generates doc/disc_core_layout.png from the drawn core (run with the klayout module)."""
 
-import argparse
 import os
 import sys
 from pathlib import Path
@@ -15,20 +14,15 @@ LAYER_PROPERTIES = KIT / "sg13g2.lyp"
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--gds", type=Path, default=GDS)
-    parser.add_argument("--png", type=Path, default=PNG)
-    args = parser.parse_args()
-
     view = lay.LayoutView()
-    view.load_layout(str(args.gds), True)
+    view.load_layout(str(GDS), True)
     view.load_layer_props(str(LAYER_PROPERTIES))
     view.max_hier()
     view.zoom_fit()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    view.save_image(str(args.png), 900, 900)
-    print(f"wrote {args.png}")
+    view.save_image(str(PNG), 900, 900)
+    print(f"wrote {PNG.relative_to(ROOT)}")
 
 
 if __name__ == "__main__":

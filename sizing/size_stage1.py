@@ -15,8 +15,6 @@ Vin in 0 dc 0.35 ac -0.5
 xs vdd 0 ip in op on vbn vbp enb pophit_stage1
 """
 
-# The pair is drawn at 4/0.4 um, the W/L sized here at L = 0.5 um, because its gate
-# capacitance to the shared tail makes NR follow NC. The check runs the drawn netlist.
 STAGE = Stage(name="stage1", title="stage 1", sources=SOURCES,
               input_type="pmos", tail=4e-6, load_share=0.25,
               input_gm_id=20.0, input_l=0.5, load_gm_id=10.0, load_l=4.0,

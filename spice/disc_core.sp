@@ -27,13 +27,11 @@ XCrs INN VDD cap_cmim w=2u l=2u
 xs2 VDD VSS i2p i2n O2P O2N VBN VBP EN pophit_stage2
 
 * auto-zero switches, O2P to I2N and O2N to I2P
-* Transmission gates because O2 sits near mid-rail, small to keep the injection
-* at az release low. Equal widths balance the two halves' charge. With a half-width
-* NMOS the net charge kicked both stage-1 outputs up by 9 mV through C1, and NC's
-* drift over the window grew by about 0.4 mV (extracted, ff_hot).
-XMazn1 i2n AZ O2P VSS sg13_lv_nmos w=0.6u l=0.13u
+* Transmission gates because O2 sits near mid-rail. Small devices keep the
+* injection at az release low, and the PMOS does most of the conduction.
+XMazn1 i2n AZ O2P VSS sg13_lv_nmos w=0.3u l=0.13u
 XMazp1 i2n AZ_B O2P VDD sg13_lv_pmos w=0.6u l=0.13u
-XMazn2 i2p AZ O2N VSS sg13_lv_nmos w=0.6u l=0.13u
+XMazn2 i2p AZ O2N VSS sg13_lv_nmos w=0.3u l=0.13u
 XMazp2 i2p AZ_B O2N VDD sg13_lv_pmos w=0.6u l=0.13u
 
 .ends pophit_disc_core

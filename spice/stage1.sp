@@ -11,17 +11,13 @@ XMcut ns EN_B VDD VDD sg13_lv_pmos w=2u l=0.13u
 * corner, where one wide device runs 10 to 20% off through the width effect.
 XMtail tail VBP ns VDD sg13_lv_pmos w=16u l=2u ng=4
 
-* input pair, 2 uA each near gm/ID 20
-* The gate capacitance to the shared tail, which follows half of NC's step, makes
-* NR follow NC. At a fixed W/L it falls with L squared, so the pair is 4/0.4 um
-* rather than 5/0.5 um: NR's share fell from 15.5% to 13% (extracted, ff_hot) for
-* 3% more noise. Shorter fingers crowd the gate risers past M1.b.
+* input pair, 2 uA each near gm/ID 20, short enough to keep NC's load small
 * The pair's well sits on the tail, not on VDD, so that the gate-to-well
 * capacitance does not couple a supply step into NC and NR.
 * INP drives the OUTN side, so OUTP rises with INP.
 * Drawn as four fingers each, common centroid, between dummy fingers shorted to tail.
-XMinp OUTN INP tail tail sg13_lv_pmos w=4u l=0.4u ng=4
-XMinn OUTP INN tail tail sg13_lv_pmos w=4u l=0.4u ng=4
+XMinp OUTN INP tail tail sg13_lv_pmos w=5u l=0.5u ng=4
+XMinn OUTP INN tail tail sg13_lv_pmos w=5u l=0.5u ng=4
 
 * diode loads, about 0.5 uA each, long and narrow for a low gm/ID and a gain above 4
 XMldp OUTP OUTP VSS VSS sg13_lv_nmos w=0.4u l=4u
