@@ -223,8 +223,8 @@ after 16400 e- decides right at every corner, with 14.1 mV of margin at ss_cold.
 **Margins read with the pre-az offset.** The chain first printed NC - NR at the strobe, which
 includes what the auto-zero removes. It now prints the change from the az release to the strobe.
 
-**Threshold centred.** The switched overlaps and the dummy raise C_f to 1.06 fF (measured in hold
-at tt), so the charge gain is 69 to 85 uV/e- instead of the 150 to 200 of the plan. At VTH = 0.27 V,
+**Threshold centred.** On the restored channel's first cut, the switched overlaps and the dummy
+raised C_f to 1.06 fF (measured in hold at tt), so the charge gain is 69 to 85 uV/e- instead of the 150 to 200 of the plan. At VTH = 0.27 V,
 360 e- kept only 4.4 mV at ff_hot against 15 mV for 0 e-. VTH is now 0.18 V, and the margins are
 9.2 to 14.3 mV for 360 e- and -10.2 to -11.8 mV for 0 e-.
 
@@ -382,6 +382,84 @@ source resistance limit the crowbar to about 11 uA. The design review's 2 fC est
 in simulation. A cross-coupled NOR pair with two inverters on each side now breaks before it makes.
 A row on the gap between the drives guards it, because a bound on the drawn charge cannot resolve
 an overlap this small.
+
+## Gain and noise on NC - NR
+
+Unless another run is named, the figures below come from scratch `signoff sim` runs of the named
+bench and corner while designing, with the schematic front end and the extracted core.
+
+**C_f carried the dummy.** The dummy's two diffusions and its channel sat in the feedback PMOS's
+well on OUT, so they were part of C_f, where the Miller factor multiplies them about 30 times. An
+.ac run in hold at tt with two sensor capacitors (4 and 8 fF) gave C_f = 1.18 fF. The dummy now has
+its own small well on VFB, the replica of IN's restore level, which brought C_f to 0.90 fF. C_CL
+went from 80 to 100 fF, with C_T and C_R scaled alongside it, so that stage 1's gate capacitance is
+a smaller share of C_NC. The gain on NC - NR at ff_hot went from 58.6 to 75.0 uV/e-.
+
+**Dummy well on IN.** A first version tied the dummy's well to IN. Its gate-to-well charge then
+landed on IN. That charge barely changes over the corners, while the feedback channel's charge falls
+at ss_cold, so the pedestal at ss_cold reached 24.6 mV. On VFB that charge goes to a bias node, and
+the corners balance again.
+
+**Dummy size against start-up and mismatch.** The dummy's width moves the pedestal by about 0.5 mV
+per nm at every corner (its overlap charge), and its length by 0.22 mV per nm at ff_hot but 0.12 mV
+per nm at ss_cold, where its channel barely forms. At ff_hot the zero-charge drift falls by about
+0.22 mV for every mV that the pedestal rises. Start-up at ff_hot needs the nominal pedestal there
+at or above about -1.7 mV, and the mismatch sample with the highest pedestal sits about 11.5 mV
+above the nominal, so the nominal must stay at or below about -1.5 mV. A 0.26 um long dummy failed
+start-up (1.06 mV at ff_hot), and 0.215/0.285 um failed that sample (10.14 mV). 0.21/0.295 um lands
+at -1.9 mV. The margins left are small, and a smaller spread needs a smaller feedback PMOS, whose
+channel charge mismatch sets it, at the cost of the restore.
+
+**Filtered VBPL line.** A 0.15/4 um NMOS in series between the VBPL diode and its capacitor removed
+the line's noise, but VBPL then answered the row's kicks on VBN within the window. It moved 0.4 mV,
+and at ss_cold the pedestal reached 13.2 mV and the drift 3.25 mV, so it was dropped. The load and
+the VBPL diode are instead 1/4 um fingers deep in strong inversion (gm/ID near 6), which cut the
+bias lines' noise into the load from about 14 to about 4 e- at ff_hot.
+
+**Noise charge still high at ff_hot.** enc_total is 18.5, 15.9 and 33.9 e- rms at tt, ss_cold and
+ff_hot (model bench at each corner on the final netlists), against 15. Three attempts are recorded
+above: the smaller C_f with a larger C_CL (26.4 to 18.0 e- at tt and 37.0 to 28.3 e- at ff_hot for
+the preamplifier part), the load and its line in strong inversion (kept), and the filtered line
+(dropped). At ff_hot the breakdown (`make noise-breakdown`) puts the largest parts in the feedback
+PMOS's channel at Vsg = 0, which carries about 250 pA there, and in the load and the input device.
+The first needs a hold that conducts less at ff_hot without slowing the restore at ss_cold, and the
+other two need more current or more input area, so the row stays pending.
+
+**Restore after 16400 e-.** The restore's tail is the loop's C_L/gm within the 10 ns restore, so
+the larger C_CL slowed it. Chain runs at ss_cold of restore_error_mv:
+
+| Attempt | restore_error_mv | Result |
+|---|---|---|
+| C_CL 120 fF | 2.58 | too slow |
+| C_CL 100 fF | 2.08 | kept, for the gain |
+| C_CL 80 fF | 1.46 | gain at ff_hot 69.8 uV/e-, below the 70 of the budget |
+| VBPC diode 0.15/5 um, a lower output clamp | 2.01 | the clamp leaks from OUT, chain gain 7% lower |
+| preamplifier at 6 uA, input 0.72/1 um | 1.20 | gain at ff_hot 69.2 uV/e- |
+| preamplifier at 6 uA, input 0.6/1 um | 1.81 | 0.8 uA more, not kept |
+
+Reaching 1 mV needs more preamplifier current than the average-current limit leaves, or a restore
+that does not have NC clamped on OUT's load.
+
+**NR following NC through stage 1.** NR's gate capacitance to stage 1's shared tail, which follows
+half of NC's step, makes NR follow NC by 13 to 15%. Two changes of the core were tried and not kept.
+Neutralisation, a capacitor from each input to the stage-1 output of opposite phase (about C_gs/A1),
+cut the share from 15.5% to 7.4% at ff_hot with 5.1 fF. It also feeds NC - NR back positively and
+carries stage 1's settling after the az release onto it, so start-up at ss_cold went from 0.48 to
+0.93 mV (1.43 mV with the new front end), supply_step from 0.86 to 1.27 mV, and with 6.3 fF on the
+schematic the threshold step at ss_cold reached 17.8 mV. A shorter input pair at the same W/L (4/0.4
+um instead of 5/0.5 um) cut the share to 13.1% and raised the gain at ff_hot by 6%, and equal widths
+in the az transmission gates removed a 9 mV kick on stage 1's outputs. Together with the new front
+end, though, start-up at ff_hot read 1.09 mV against 1 mV (a sign-off run of that commit), and 1.13
+mV with the old az switches. The core stays as drawn before, where start-up at ff_hot reads 0.98 mV.
+
+**Discriminator noise, new attempts.** Four more attempts at the stretch limit on stage 1, at
+ff_hot: a 10 um pair with 8 um loads and 7.5 fF of neutralisation gave 0.288 mV but a gain of 149
+uV/e- and a threshold step of 29 mV at ss_cold; a 7.5 um pair with 6 um loads and 4.1 fF gave 0.324
+mV; 8 um loads with 6.3 fF and balanced az switches gave 0.324 mV with a 21.5 mV step at ss_cold;
+and the 10 um pair with 8 um loads, balanced switches and 3.5 fF, drawn and extracted, gave 0.298 mV
+with 48.8 uV/e- on the old front end. Lower noise needs a larger A1 or a wider pair, a wider pair
+needs stronger neutralisation, and a larger A1 raises the loop gain of any neutralisation, so the
+threshold step at ss_cold leaves its range.
 
 ## CI time
 
