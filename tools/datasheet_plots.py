@@ -132,7 +132,7 @@ def plot_gain(gain, step, path, run_name):
     axis.bar(positions, [gain[corner] for corner in CORNERS], color="#4477aa", width=0.5)
     axis.axhline(60, color="#cc3311", linewidth=1, linestyle="--", label="specification, at least 60")
     axis.set_xticks(list(positions), CORNERS)
-    axis.set_ylabel("charge gain at NC (uV/e-)")
+    axis.set_ylabel("charge gain on NC - NR (uV/e-)")
     for position, corner in zip(positions, CORNERS):
         axis.text(position, gain[corner] + 1, f"{gain[corner]:.1f}\nstep {step[corner]:.1f} mV",
                   ha="center", fontsize=8)
