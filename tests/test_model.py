@@ -316,10 +316,13 @@ def test_enc_failed_corner_is_recorded(tmp_path, monkeypatch):
 
 
 def test_enc_clean_tree():
-    assert enc.source_fields("commit abc1234") == ("abc1234", True)
-    assert enc.source_fields("commit abc1234 with uncommitted changes to README.md") == (
-        "abc1234", False)
-    assert enc.source_fields("outside a git checkout") == ("", False)
+    clean = enc.record_text([], "commit abc1234", "2026-12-21", "build/enc")
+    assert 'commit = "abc1234"' in clean and "clean = true" in clean
+    dirty = enc.record_text([], "commit abc1234 with uncommitted changes to README.md",
+                            "2026-12-21", "build/enc")
+    assert 'commit = "abc1234"' in dirty and "clean = false" in dirty
+    outside = enc.record_text([], "outside a git checkout", "2026-12-21", "build/enc")
+    assert 'commit = ""' in outside and "clean = false" in outside
 
 
 # hold operating point and the noise on NC - NR

@@ -374,6 +374,21 @@ def toml_value(value):
     raise TypeError(f"no TOML form for {value!r}")
 
 
+def corner_record_text(comments, day, state, command, corners):
+    """A record's TOML text: its comment lines, where it came from, and a table a corner."""
+    commit, clean = source_fields(state)
+    lines = [*comments, "",
+             f"date = {toml_value(day)}",
+             f"commit = {toml_value(commit)}",
+             f"clean = {toml_value(clean)}",
+             f"source = {toml_value(state)}",
+             f"command = {toml_value(command)}"]
+    for corner in corners:
+        lines += ["", "[[corner]]"]
+        lines += [f"{key} = {toml_value(value)}" for key, value in corner.items()]
+    return "\n".join(lines) + "\n"
+
+
 def provenance(config, out, runs, jobs):
     """The line that names the run: command, day and source, from the saved run records."""
     saved = [run_folder(out, bench, crossing).with_suffix(".json") for bench, crossing in runs]
