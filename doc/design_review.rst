@@ -79,9 +79,9 @@ row or run of this project that covers the finding, or says plainly that nothing
    * - DR-9
      - low
      - A gain of 150 uV/e- implies C_NC of about 107 fF, so VTH = 0.20 V gives 15 mV, not 20.
-     - VTH about 0.27 V for 20 mV, one C_NC in both formulas. With the per-row restore the charge
-       gain fell to 69 to 85 uV/e-, and VTH is now 0.18 V, which gives a 13 mV step and puts the
-       50% point near 180 e-, midway between 0 and 360 e-.
+     - VTH about 0.27 V for 20 mV, one C_NC in both formulas. With the per-row restore and the gain
+       taken on NC - NR (75 to 95 uV/e-), VTH is now 0.17 V, which gives a 12 mV step at NC and
+       puts the transistors' 50% point at 166 to 199 e-, near the middle of 0 and 360 e-.
      - Bench frontend prints the threshold step at NC beside the gain, held to 10 to 16 mV by the
        project's row threshold_step.
    * - DR-10
@@ -91,8 +91,8 @@ row or run of this project that covers the finding, or says plainly that nothing
      - The architecture states 25 ns live, and a sweep of arrival time gives the measured window.
        It is wider than planned, because a hit late in the auto-zero is not fully stored.
      - `make arrival-sweep` (records/arrival_sweep.toml): a 360 e- hit is decided for arrivals
-       from 25 to 70 ns into the row at tt, a window of 42.5 to 45 ns at the three corners, and at
-       least 90% of its signal reaches NC for arrivals from 38 to 74 ns.
+       from 22.5 to 67.5 ns into the row at tt, a window of 45 to 47.5 ns at the three corners,
+       and at least 90% of its signal reaches NC - NR for arrivals from 38 to 70 ns at tt.
    * - DR-11
      - low
      - During power-down and early wake-up, PRE closes the common-source stage in unity feedback
@@ -125,7 +125,7 @@ layout and the other blocks as schematics.
        from k = 2 (gate on OUT). The chain now runs 360 e- after 1640, 360 and 16400 e-, and 0 e-
        after 1640 e-, with each row's margin from the az release printed.
      - Rows decisions, decisions_typical and decisions_mismatch (bench chain). The worst 360 e-
-       margin is 9.2 mV at ff_hot, with 14.1 mV after 16400 e- at ss_cold.
+       margin on NC - NR is 16.7 mV at ff_hot.
    * - DR-13
      - medium
      - With PD low at power-up the flip-flops start anywhere, so READY could be high at once.
@@ -139,16 +139,18 @@ layout and the other blocks as schematics.
      - low
      - The fake-hit figure needs the noise at NC, not the discriminator's alone.
      - The model sums the discriminator, preamplifier, clamp and reset noise at NC.
-     - Bench model prints each part and the sum at every corner, and row fake_hit is judged on the
-       sum: 2.07 mV rms at tt, of which the preamplifier over the window gives 2.03 mV. The
-       preamplifier's equivalent noise charge is 25 e- rms at tt (make enc, records/enc.toml).
+     - Bench model prints each part and the sum at every corner, now on NC - NR, and row fake_hit
+       is judged on the sum: 1.65 mV rms at tt, of which the front end over the window gives 1.61
+       mV. The front end's equivalent noise charge is 18.0 e- rms at tt (make enc,
+       records/enc.toml), and row enc_total holds the sum as a charge.
    * - DR-15
      - high
      - At ss_cold the restore is weakest, and after a saturating hit OUT must be back within 1 mV
        by the end of k = 0.
      - The feedback PMOS is 0.45/0.3 um, about 140 kohm in restore at ss_cold. A 4 um PMOS clamps OUT
        from VBPC + VTP up, so a saturating hit no longer drives the load out of saturation, and
-       VBPC has 600 fF. OUT ends restore 1.15 mV off at ss_cold, against 1 mV.
+       VBPC has 600 fF. OUT ends restore 2.12 mV off at ss_cold, against 1 mV, since C_CL grew from
+       80 to 100 fF for the gain on NC - NR (DR-23); it was 1.15 mV before.
      - Row restore_recovery (bench chain), unmet and pending with its attempts. The 360 e- row
        after 16400 e- decides right at every corner.
    * - DR-16
@@ -159,8 +161,9 @@ layout and the other blocks as schematics.
        while the loop was still closed. The gate now sits on VFB in k = 1, which charges it near
        OUT from the bias line, before hold ties it to OUT at k = 2. This departs from the plan,
        which tied the gate to OUT from k = 1.
-     - Rows restore_pedestal (at most 10 mV, worst 6.9 mV at ss_cold) and zero_charge_drift (at
-       most 2 mV, worst 1.2 mV at tt), bench frontend.
+     - Rows restore_pedestal (at most 10 mV, worst -4.3 mV at tt) and zero_charge_drift (at
+       most 2 mV, worst -1.64 mV at tt), bench frontend, and their twins over 10 samples at
+       ff_hot (DR-26).
    * - DR-17
      - medium
      - The preamplifier settles more slowly than k = 1 with NC clamped, so a pedestal leaks past
@@ -181,7 +184,7 @@ layout and the other blocks as schematics.
      - A reset PMOS with its gate at VDD would couple a supply step into IN.
      - No gate over IN is driven from VDD. The feedback gate moves between VSS, VFB and OUT, and
        the dummy's between OUT and VSS, both through switches on OUT or VSS.
-     - Row supply_step (bench supply), worst 0.86 mV at ss_cold.
+     - Row supply_step (bench supply), worst 1.09 mV at ss_cold.
    * - DR-20
      - medium
      - A gate step from VFB to OUT puts charge on IN every row.
@@ -192,14 +195,135 @@ layout and the other blocks as schematics.
    * - DR-21
      - medium
      - The switched overlaps raise C_f above 0.5 fF and cut the gain.
-     - C_f measured in hold at tt is 1.06 fF, C_IN 9.4 fF with the diode. The sizing script
-       (sizing/size_preamp.py) uses both and predicts 87 uV/e- at NC at tt.
-     - Row charge_gain (bench frontend), worst 69.4 uV/e- at ff_hot against 60.
+     - C_f measured in hold at tt was 1.18 fF with the dummy in the feedback PMOS's well on OUT.
+       The dummy now has its own well on VFB, and C_f is 0.90 fF. The sizing script
+       (sizing/size_preamp.py) uses the measured C_f, C_IN and NR's share.
+     - Row charge_gain (bench frontend) on NC - NR, worst 75.0 uV/e- at ff_hot against 60.
    * - DR-22
      - medium
      - With a separate reset, the feedback PMOS would no longer hold the operating point.
      - The feedback PMOS is the restore. PRE now closes in power-down and through the whole
        wake-up, not only its first 50 cycles, so the first row's restore starts from IN = OUT.
        This departs from the plan, which released PRE after 50 cycles and left the gate on VFB.
-     - Row reset_stability (bench loops) covers PRE and the restore state, worst 83.1 deg at
-       tt. Row startup (bench startup), worst 0.52 mV at tt.
+     - Row reset_stability (bench loops) covers PRE and the restore state, worst 86.1 deg at
+       tt. Row startup (bench startup), worst 0.975 mV at ff_hot.
+
+A third round was held on the restored channel with its core drawn. One reader went through the
+landed netlists, benches and layout script beside a clean-clone sign-off run, two scratch runs of
+the chain bench and two held-out sequences of rows. The first four findings are faults of the design
+or of the figures that judge it, and the fifth is a limit of the architecture. Worst figures are
+from the sign-off run that the README's results give.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-23
+     - high
+     - ff_hot: a 360 e- row moved NC by 23.3 mV and NR by 3.7 mV the same way, because NR's gate
+       capacitance to stage 1's tail follows NC. The gain on NC - NR was 55.6 to 58.6 uV/e-,
+       below the specification's 60, while the row read 69.4 from NC alone.
+     - The frontend bench takes the gain on NC - NR and prints the gain at NC and NR's share
+       beside it. The dummy moved to its own well on VFB (C_f from 1.18 to 0.90 fF) and C_CL went
+       to 100 fF. Neutralisation and a shorter stage-1 pair were tried and not kept (design notes).
+     - Row charge_gain (bench frontend) on NC - NR, worst 75.0 uV/e- at ff_hot. The chain bench
+       prints its own gain on NC - NR from its 360 e- and empty rows, with the charge its pulse
+       injects (88.0, 93.5 and 68.1 uV/e- at tt, ss_cold and ff_hot, from 352.8 e- injected; at ff_hot its empty row follows a 1640 e- row).
+   * - DR-24
+     - high
+     - ss_cold: the model bench's noise deck and the loops bench tied IN to its restore level
+       through 1 Tohm, so IN sagged and OUT sat on its clamp 380 mV above its restore level; the
+       ENC, the noise at NC, the fake-hit figure and the hold loop there were not the circuit's.
+     - An inductor holds IN at its restore level at DC only, so the hold point is the circuit's
+       own. Both benches print OUT in hold against its restore level and fail beyond 5 mV.
+     - Rows hold_point_model and hold_point_loops (within 5 mV at every corner, worst 2.60
+       mV at ff_hot); rows enc_total, fake_hit and preamp_stability now come from that point.
+       enc_total (at most 15 e- rms) is unmet at every corner, worst 33.9 e- at ff_hot, and
+       pending with three recorded attempts.
+   * - DR-25
+     - medium
+     - THR_B rose one inverter before THR fell at k = 0, so both threshold switches shorted VTH
+       to VSS for about 70 ps every row.
+     - The drivers make THR and THR_B from a cross-coupled NOR pair, so each rises only after the
+       other has fallen. The overlap drew only 0.06 to 0.24 fC per row in simulation, not the 2 fC
+       estimated, so a row on the drives' gap guards it. The datasheet states the VTH source that a
+       column of 512 needs.
+     - Rows vth_charge (at most 1.1 times NT's own charge, worst 0.95 at ss_cold) and threshold_switch_gap
+       (worst 35 ps at ff_hot), bench frontend; the planted fault drivers_thr_overlap.patch fails
+       threshold_switch_gap.
+   * - DR-26
+     - high
+     - The restore's pedestal and drift depend on the feedback PMOS and dummy matching and on the
+       Vsg = 0 current, largest at ff_hot, but mismatch ran only at tt.
+     - The project's restore rows have twins with 10 fixed-seed samples at ff_hot, and the dummy
+       is sized so that both hold (design notes, dummy size against start-up and mismatch).
+     - Rows restore_pedestal_mismatch (worst 9.70 mV) and zero_charge_drift_mismatch (worst
+       1.82 mV), bench frontend, 10 samples at ff_hot.
+   * - DR-27
+     - low
+     - A held-out sequence of 12 hits of 360 e- at random arrival times was reported 4 to 5 times.
+     - None in this mode: a lone channel counts only hits inside its live window. The datasheet
+       states the window and the share of randomly arriving hits it reports; the architecture's
+       live mode is the way out.
+     - `make arrival-sweep` (records/arrival_sweep.toml) and `make record-rows`
+       (doc/rows_record.md), run again on the new front end.
+
+A fourth round read the architecture's plan for the modes beyond the specification (the live
+mode, the column and every block drawn), by hand estimate from the netlists, the datasheet and the
+arrival sweep. None of these modes is built yet, so none of the findings below has a test yet. The
+architecture was rewritten for them, and each needs its test when its mode is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-28
+     - high
+     - Live mode at ss_cold: the junction current leaving IN exceeds what the feedback PMOS returns
+       at Vsg = 0, so a quiet channel's OUT reaches its clamp after a few milliseconds and never
+       fires again. At ff_hot the hold drains a sub-threshold deposit into the next rows.
+     - Every channel restored in each auto-zero row, with NC and NR clamped until after the az
+       release; in the live mode a hold whose return current is set from the bias, with the
+       leakage on a separate slow path.
+     - Nothing yet: the live mode is not built.
+   * - DR-29
+     - high
+     - A column of 512: charging 512 feedback gates to VFB at k = 1 draws 0.8 pC and sags VFB near
+       0.1 V, and a column-wide restore restores every channel whenever one fired.
+     - Each channel gates its restore and equalizer by its own decision and precharges its
+       feedback gate locally or from a small group's VFB.
+     - Nothing yet: the column is not built.
+   * - DR-30
+     - high
+     - N = 512 on a 15 mm column: the bias lines carry 90 to 180 pF and settle in about 100 us
+       against the 5 us wake-up, and the supply drop leaves the top channels below stage 2's
+       headroom at 1.08 V.
+     - The generator stays alive in power-down, each line gets a buffer with a start-up boost,
+       the supplies are fed from both ends and the bias reaches local mirrors as currents.
+     - Nothing yet: the column is not built.
+   * - DR-31
+     - medium
+     - Live mode: a 360 e- hit starting between about 70 and 88 ns is decided in neither row, and
+       a 16400 e- hit near 80 ns can be reported twice.
+     - A two-row arrival sweep at 360, 1640 and 16400 e- measures the live share, a hit reported
+       twice counting as a fault; the restore after a hit is placed ahead of the next clamp
+       release.
+     - Nothing yet: the live mode is not built.
+   * - DR-32
+     - high
+     - 22.3 uA at 1.2 V is 27 uW a pixel, about 3 W/cm2 at a 30 um pitch, and the drawn core alone
+       is 4.7 times a 30 x 30 um pixel; the bias block carries about 2 pF of MIM.
+     - A budget of area and current per block before more is drawn; the bias block and its
+       decoupling move to the column's foot. This round adds no MIM to the channel for noise.
+     - Nothing yet beyond the average_current row at tt: the area and current budget table is
+       not written.

@@ -47,8 +47,9 @@ The timing diagram comes from the RTL in Icarus (tb/row_trace_tb.sv, drawn by
 `make datasheet-plots`). The first row decides 1 and the second 0.
 
 The threshold is set by the VTH pin. It is coupled onto NC through C_T, so the step at NC is VTH x
-C_T / C_NC, about 73 mV per volt. At VTH = 0.18 V, which holds at every corner, the step is 13 mV
-and the 50% point lies near 200 e-, midway between 0 and 360 e-.
+C_T / C_NC, about 72 mV per volt, and the discriminator sees about 62 mV per volt on NC - NR. At VTH
+= 0.17 V, which holds at every corner, the step at NC is 12 mV and the transistors' 50% point lies at
+182, 199 and 166 e- at tt, ss_cold and ff_hot, near the middle of 0 and 360 e- at every corner.
 
 PD is asynchronous. Its rise puts every phase in its power-down state at once, clears HIT and
 READY, and gates CLK off inside the sequencer. A PD pulse of any length starts a full wake-up.
@@ -61,7 +62,7 @@ READY, and gates CLK off inside the sequencer. A PD pulse of any length starts a
 | VDDD | supply | Sequencer supply, the same domain as VDD, within 50 mV of it |
 | IN | analog | N-well side of the collection diode |
 | IBIAS | analog input | 1 uA into the pin; the source must be off in power-down, when the pin is parked at VSS |
-| VTH | analog input | Threshold voltage, DC, 0.18 V for every corner |
+| VTH | analog input | Threshold voltage, DC, 0.17 V for every corner; a switched load, see below |
 | CLK | input | 100 MHz clock |
 | PD | input | Power-down, active high, asynchronous. It must be high while VDD and VDDD rise, and may fall only once both are in range |
 | HIT | output | Decision of the last row, registered; 0 while READY is low |
@@ -69,79 +70,126 @@ READY, and gates CLK off inside the sequencer. A PD pulse of any length starts a
 
 ## Characteristics
 
-Every figure in this table comes from `signoff run signoff/pophit.toml` of 2026-12-21 at commit
-abf3332, in CI on a clean clone, at tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C) and ff_hot (ff, 1.32 V, 85 C), with
-fixed-seed mismatch samples at tt where a row asks for them. "Extracted" means that the bench ran
-the discriminator core as extracted from its layout, with the other blocks as schematics. The
-model's rows run the real-number model in Icarus with figures that the same bench measured on the
-transistors at that corner. The sequencer's rows come from its RTL and from the stock OpenROAD flow.
+Every figure in this table comes from `signoff run signoff/pophit.toml` of 2026-12-21 on commit
+3492fd4, at tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C) and ff_hot (ff, 1.32 V, 85 C), with
+fixed-seed mismatch samples at tt where a row asks for them and at ff_hot for the restore's two
+mismatch rows. "Extracted" means that the bench ran the discriminator core as extracted from its
+layout, with the other blocks as schematics. The model's rows run the real-number model in Icarus
+with figures that the same bench measured on the transistors at that corner. The sequencer's rows
+come from its RTL and from the stock OpenROAD flow. Rows marked as project rows are the project's
+own budgets beside the specification's.
 
 | Row | Limit | Worst | At | Source | Status |
 |---|---|---|---|---|---|
 | decisions_typical, wrong decisions at tt, first row after wake-up included | 0 | 0 | tt | extracted | met |
-| decisions, wrong decisions at VTH = 0.18 V | 0 | 0 | every corner | extracted | met |
+| decisions, wrong decisions at VTH = 0.17 V | 0 | 0 | every corner | extracted | met |
 | decisions_mismatch | 0 | 0 | 10 samples at tt | extracted | met |
-| charge_gain at NC | at least 60 uV/e- | 69.4 uV/e- | ff_hot | extracted | met |
+| charge_gain on NC - NR | at least 60 uV/e- | 75.0 uV/e- | ff_hot | extracted | met |
 | wakeup, PD release to READY | at most 5 us | 3.115 us | every corner | extracted, sequencer in Icarus | met |
 | offset_after_az, sigma | at most 1.5 mV | 0.712 mV | 30 samples at tt | extracted | met |
 | offset_before_az, sigma | reported | 2.92 mV | 30 samples at tt | extracted | reported |
 | noise, discriminator input-referred | at most 0.6 mV rms | 0.374 mV rms | ff_hot | extracted | met |
 | noise_stretch | at most 0.3 mV rms | 0.374 mV rms | ff_hot | extracted | stretch, unmet |
-| supply_step, threshold shift for 20 mV | at most 2 mV | 0.859 mV | ss_cold | extracted | met |
-| average_current on VDD at 100 MHz | at most 24 uA | 22.3 uA | tt | extracted | met |
-| powerdown_current on VDD | at most 200 nA | 65.3 nA | ff_hot | extracted | met |
-| preamp_stability, phase margin | at least 60 deg | 83.1 deg | tt | schematic, extracted core as load | met |
-| reset_stability, phase margin | at least 45 deg | 83.1 deg | tt | schematic, extracted core as load | met |
+| supply_step, threshold shift for 20 mV | at most 2 mV | 1.09 mV | ss_cold | extracted | met |
+| average_current on VDD at 100 MHz | at most 24 uA | 22.6 uA | tt | extracted | met |
+| powerdown_current on VDD | at most 200 nA | 71.1 nA | ff_hot | extracted | met |
+| preamp_stability, phase margin | at least 60 deg | 86.1 deg | tt | schematic, extracted core as load | met |
+| reset_stability, phase margin | at least 45 deg | 86.1 deg | tt | schematic, extracted core as load | met |
 | autozero_stability, phase margin | at least 60 deg | 78.8 deg | ss_cold | schematic, the core's stage-2 loop rebuilt | met |
-| startup, drift over the first row | at most 1 mV | 0.520 mV | tt | extracted | met |
-| model_agreement, model's 50% threshold against the transistors' | at most 10 % | 5.73 % | ss_cold | model and extracted | met |
-| fake_hit, per row at VTH = 0.18 V | at most 1e-6 | 1.19e-7 | ff_hot | model | stretch, met |
+| startup, drift over the first row | at most 1 mV | 0.975 mV | ff_hot | extracted | met |
+| model_agreement, model's 50% threshold against the transistors' | at most 10 % | 7.29 % | ss_cold | model and extracted | met |
+| fake_hit, per row at VTH = 0.17 V | at most 1e-6 | 1.7e-6 | ff_hot | model | stretch, unmet |
 | logic_bench, failures of the sequencer's self-checking bench | 0 | 0 | | RTL with the model | met |
 | logic_reset, unknown outputs after a power-up with PD high | 0 | 0 | | RTL with the model | met |
 | flow_setup, worst of slow and fast with 5% derate | at least 0 ns | 0.676 ns | slow | routed sequencer | met |
 | flow_hold, worst of slow and fast with 5% derate | at least 0 ns | 0.145 ns | fast | routed sequencer | met |
 | flow_drc, routing and DRC violations | 0 | 0 | | routed sequencer | met |
-| restore_pedestal (project row) | within 10 mV | 6.91 mV | ss_cold | extracted | met |
-| zero_charge_drift (project row) | within 2 mV | -1.20 mV | tt | extracted | met |
-| threshold_step (project row) | 10 to 16 mV | 13.2 mV | ss_cold | extracted | met |
-| restore_recovery after 16400 e- (project row) | at most 1 mV at ss_cold | 1.15 mV | ss_cold | extracted | unmet, pending |
+| restore_pedestal (project row) | within 10 mV | -4.30 mV | tt | extracted | met |
+| restore_pedestal_mismatch (project row) | within 10 mV | 9.70 mV | 10 samples at ff_hot | extracted | met |
+| zero_charge_drift (project row) | within 2 mV | -1.64 mV | tt | extracted | met |
+| zero_charge_drift_mismatch (project row) | within 2 mV | 1.82 mV | 10 samples at ff_hot | extracted | met |
+| threshold_step at NC (project row) | 10 to 16 mV | 11.8 mV | ff_hot | extracted | met |
+| vth_charge, charge from VTH against NT's own (project row) | at most 1.1 | 0.95 | ss_cold | extracted | met |
+| threshold_switch_gap, break before make (project row) | at least 0 ps | 35 ps | ff_hot | extracted | met |
+| hold_point_model, OUT in hold against restore (project row) | within 5 mV | 2.60 mV | ff_hot | extracted | met |
+| hold_point_loops, OUT in hold against restore (project row) | within 5 mV | 2.60 mV | ff_hot | schematic, extracted core as load | met |
+| enc_total on NC - NR (project row) | at most 15 e- rms | 33.9 e- rms | ff_hot | extracted | unmet, pending |
+| restore_recovery after 16400 e- (project row) | at most 1 mV at ss_cold | 2.12 mV | ss_cold | extracted | unmet, pending |
 
 Every decision of the chain bench was right at every corner and in every mismatch sample. The
-smallest margin at NC, from the az release to the strobe, is 9.2 mV for 360 e- and -10.2 mV for
-0 e-, both at ff_hot, and a 360 e- row directly after 16400 e- keeps 14.1 mV at ss_cold. The
-restore_recovery row is the one binding figure still missed: after a 16400 e- row, OUT ends the
-restore 1.15 mV from its quiet-row level at ss_cold, against 1 mV. The next row still decides
-right, and the design notes record six attempts.
+smallest margin on NC - NR, from the az release to the strobe, is 16.7 mV for 360 e- and -7.4 mV for
+0 e-, both at ff_hot. Two project rows are missed. After a 16400 e- row, OUT ends the restore 2.12 mV
+from its quiet-row level at ss_cold, against 1 mV, because the larger C_CL that wins the gain on
+NC - NR slows the restore's tail; the next row still decides right. The front end's noise as a
+charge is 33.9 e- rms at ff_hot against 15 (below). The design notes record the attempts at both.
 
 ## Noise and threshold
 
-The noise at NC decides how steep the S-curve is and how often a row without charge gives a hit.
-The model bench sums it at each corner: the discriminator's own input noise with its sampled kT/C
-and the clamp's kT/C, the preamplifier's output noise at NC weighted by the double sampling between
-the az release and the strobe (50 ns), and the residue of the restore that the clamp does not
-cancel. All parts are .noise estimates. The preamplifier's equivalent noise charge is its part
-divided by the charge gain at NC.
+The noise on NC - NR decides how steep the S-curve is and how often a row without charge gives a
+hit. The model bench sums it at each corner from the circuit's own hold point, which an inductor
+open at every analysed frequency finds (OUT in hold lies within 2.6 mV of its restore level at
+every corner): the discriminator's own input noise with its sampled kT/C and the clamp's kT/C, the
+front end's output noise on NC - NR weighted by the double sampling between the az release and the
+strobe (50 ns), and the residue of the restore that the clamp does not cancel. All parts are .noise
+estimates. The noise charge (enc_total) is the total divided by the charge gain on NC - NR.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Charge gain at NC (uV/e-) | 80.5 | 84.6 | 69.4 |
-| Threshold step at NC for 0.18 V (mV) | 13.1 | 13.2 | 12.8 |
-| Model offset at NC: drift and trip (mV) | -2.43 | -3.53 | -1.04 |
-| Preamplifier over the window (mV rms) | 2.03 | 0.76 | 2.47 |
+| Charge gain on NC - NR (uV/e-) | 89.4 | 95.0 | 75.0 |
+| Charge gain at NC alone (uV/e-) | 102.1 | 107.8 | 86.2 |
+| Share of NC's step that NR follows | 12.4% | 11.9% | 13.0% |
+| Threshold step on NC - NR for 0.17 V (mV) | 10.6 | 10.5 | 10.2 |
+| Model offset on NC - NR: drift and trip (mV) | -5.07 | -6.92 | -1.63 |
+| Front end over the window (mV rms) | 1.61 | 1.48 | 2.12 |
 | Discriminator with sampled kT/C (mV rms) | 0.31 | 0.26 | 0.37 |
-| Restore residue (mV rms) | 0.20 | 0.28 | 0.96 |
-| Total at NC (mV rms) | 2.07 | 0.85 | 2.68 |
-| Preamplifier ENC (e- rms) | 25.2 | 9.0 | 35.6 |
-| 50% threshold, transistors (e-) | 200.0 | 210.6 | 208.5 |
-| 50% threshold, model (e-) | 194.5 | 198.5 | 201.6 |
-| Model against transistors | -2.8% | -5.7% | -3.3% |
-| Fake hits per row at 0.18 V | 2.7e-14 | 3e-87 | 1.2e-7 |
+| Restore residue (mV rms) | 0.23 | 0.14 | 1.35 |
+| Total on NC - NR (mV rms) | 1.65 | 1.51 | 2.54 |
+| Front end's ENC (e- rms) | 18.0 | 15.6 | 28.2 |
+| enc_total, all parts (e- rms) | 18.5 | 15.9 | 33.9 |
+| 50% threshold, transistors (e-) | 181.8 | 199.3 | 165.6 |
+| 50% threshold, model (e-) | 176.5 | 184.8 | 159.1 |
+| Model against transistors | -2.9% | -7.3% | -3.9% |
+| Fake hits per row at 0.17 V | 1.2e-21 | 2.5e-31 | 1.7e-6 |
 
-These figures come from the model bench in the same sign-off run. `make enc` records the ENC alone
-in records/enc.toml, with the same values to three digits. Between 1 and 10 MHz the preamplifier's noise comes
-mostly from its VBPL mirror and its load device, and it is ten times lower at ss_cold. The fake-hit
-figure at ff_hot keeps less than a decade of margin to 1e-6, so VTH should not be lowered much below
-0.18 V without cutting that noise.
+These figures come from the model bench and the frontend bench in the sign-off run of the table
+above. `make enc` records the front end's ENC alone in records/enc.toml. enc_total misses its
+project limit of 15 e- rms at every corner, and at ff_hot it leaves the fake-hit figure just above
+its stretch limit of 1e-6. The earlier ss_cold figures (9 e- and 3e-87 fake hits) came from a hold
+point on the output clamp and were not the circuit's.
+
+`make noise-breakdown` splits the front end's part by device group (records/noise_breakdown.toml,
+commit 354e28d, which has the same circuits). Each device's .noise spectrum is weighted by the
+double sampling, and the groups add in power to the total.
+
+| Group, mV rms on NC - NR | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Input device | 0.87 | 0.82 | 0.93 |
+| Load and cascode | 1.14 | 1.05 | 1.24 |
+| Bias block (VBPL and VBPC lines, mirrors) | 0.38 | 0.34 | 0.42 |
+| Feedback PMOS and dummy | 0.16 | 0.04 | 1.21 |
+| Threshold switches | 0.21 | 0.21 | 0.22 |
+| Clamp | 0.03 | 0.03 | 0.03 |
+| Discriminator devices in hold | 0.53 | 0.48 | 0.59 |
+| Other | 0.15 | 0.14 | 0.15 |
+| Total | 1.61 | 1.48 | 2.12 |
+
+The load is the largest part at tt and ss_cold, even in strong inversion, and the feedback PMOS's
+channel at Vsg = 0, which carries about 250 pA at ff_hot, joins it there. A quieter front end needs
+a hold that conducts less at ff_hot without slowing the restore at ss_cold, and more current or
+input area for the load and the input device.
+
+### VTH source
+
+VTH is a switched load. At the k = 0 edge each channel's NT node rises from VSS to VTH and draws
+1.62 to 2.03 fC from the pin (frontend bench, vth_charge_fc at ff_hot and ss_cold). That is 0.88
+to 0.95 times what NT's own capacitance of 10.8 to 12.6 fF takes for its swing (row vth_charge,
+at most 1.1). The threshold switches break before they make, by 35 to 198 ps, so no crowbar charge
+adds to it. A column of 512 channels draws about 0.8 to 1.0 pC at that edge
+into about 6.4 pF of NT nodes, and the threshold is NT's level when the az release opens the
+window 40 ns later. To settle within 1% of 0.17 V by then, a hand calculation from these figures
+asks for a source of at most about 1.3 kohm with no line capacitance, and about 0.9 kohm with 5 pF
+of line, line resistance included. The benches feed one channel through 5 to 10 kohm, which one
+channel's 2 fC does not disturb.
 
 ![Model S-curves at each corner](model_scurves.png)
 
@@ -160,23 +208,25 @@ two lower thresholds. The plots come from the same sign-off run and are drawn by
 
 A hit counts fully only if its charge arrives within the live window of the row. `make
 arrival-sweep` moves a 360 e- hit, collected over 5 ns, across one row in 2.5 ns steps
-(records/arrival_sweep.toml, schematic blocks with the extracted core).
+(records/arrival_sweep.toml, commit 354e28d, schematic blocks with the extracted core).
 
-| Corner | 360 e- decided for arrivals | Live window | 90% of the signal at NC for arrivals |
+| Corner | 360 e- decided for arrivals | Live window | 90% of the signal on NC - NR for arrivals |
 |---|---|---|---|
-| tt | 25 to 70 ns | 45 ns | 38.1 to 73.6 ns |
-| ss_cold | 22.5 to 67.5 ns | 45 ns | 38.2 to 74.3 ns |
-| ff_hot | 27.5 to 70 ns | 42.5 ns | 39.8 to 75.3 ns |
+| tt | 22.5 to 67.5 ns | 45 ns | 37.6 to 69.7 ns |
+| ss_cold | 17.5 to 65 ns | 47.5 ns | 37.7 to 70.9 ns |
+| ff_hot | 25 to 72.5 ns | 47.5 ns | 40.0 to 73.0 ns |
 
 Arrival times count from the start of the row (restore at 0 ns, az release at 40 ns, strobe at
 90 ns) to the start of the 5 ns pulse. A hit of 360 e- needs only a little more than half of its
 signal to pass the threshold, so its window is wider than the span where the signal arrives whole.
 
-The window opens before the az release, because stage 1 is still settling from a hit late in the
-auto-zero when stage 2's auto-zero opens. It closes about 20 ns before the strobe, where the stages
-have not followed the hit yet. The remaining 55 ns or so of each row are dead time for a lone
-channel. The model counts all charge from the az release to the strobe, so it describes a hit that
-arrives in the middle of the window.
+A lone channel therefore reports only 45 to 48% of 360 e- hits that arrive at random times in a
+spill, at every corner. The rest of each row is dead time, because every row restores the
+preamplifier at k = 0 and stores the baseline and the offsets until the az release, so a hit that
+arrives then is lost, in a column too. The window opens before the az release, because stage 1 is
+still settling from a hit late in the auto-zero when stage 2's auto-zero opens, and it closes about
+20 ns before the strobe, where the stages have not followed the hit yet. The model counts all charge
+from the az release to the strobe, so it describes a hit that arrives in the middle of the window.
 
 ## Sequencer
 
@@ -225,7 +275,7 @@ not drawn yet, and their wiring is estimated.
 model/pophit_channel.sv is a real-number model of one channel with the transistor channel's phase
 ports, so the sequencer drives it unchanged. IN is the cumulative charge collected on the diode in
 electrons (`in_charge_e`), and VTH is a real voltage. At each strobe the model computes the margin
-at NC,
+on NC - NR,
 
     margin = gain x Q_window - threshold_mv_per_v x VTH + offset + noise x N(0, 1),
 
@@ -239,7 +289,9 @@ which the sequencer's logic bench reads.
 
 signoff/pending lists what is not met, with its reason:
 
-- restore_recovery, 1.15 mV at ss_cold against 1 mV, as above.
-- noise_stretch, 0.374 mV rms at ff_hot against the stretch limit of 0.3 mV. A longer stage-1 load
-  with a wider input pair reached 0.297 mV on the schematic core, but cut the charge gain at ff_hot
-  by 13%, and it would need the core redrawn.
+- restore_recovery, 2.12 mV at ss_cold against 1 mV, as above.
+- enc_total, 18.5, 15.9 and 33.9 e- rms at tt, ss_cold and ff_hot against 15, as above.
+- noise_stretch, 0.374 mV rms at ff_hot against the stretch limit of 0.3 mV. The design notes record
+  seven attempts on stage 1, with and without neutralisation of NR's coupling to its tail.
+- fake_hit, 1.7e-6 per row at ff_hot against the stretch limit of 1e-6, which follows from
+  enc_total there.
