@@ -244,6 +244,12 @@ decided right at every corner. The smallest hit margin was 8.8 mV (ff_hot, 360 e
 the largest miss margin -9.35 mV (ff_hot, 0 e- after 16400 e-). What came before a row moved its
 margin by at most about 2 mV, against up to 21 mV on the first cut.
 
+On the front end with the larger gain on NC - NR the same record (commit 354e28d) again decided every
+row right. The smallest hit margin is 16.4 mV (ff_hot, 360 e- after 0 e-), but the largest miss
+margin is -5.15 mV at ff_hot, for 0 e- directly after 16400 e-, against -11.3 mV at tt and ss_cold.
+The slower restore leaves about 2.5 mV of that hit at ff_hot, so the row after a saturating hit
+keeps only about two sigma of the noise on NC - NR there.
+
 ## Crossings
 
 `make crossings` ran every bench once at five crossings of the ranges (doc/crossings.md has the
