@@ -476,3 +476,9 @@ ns. A ceiling of 0.5 ns in the frontend moved the pedestal at ss_cold by 1.15 mV
 now uses 0.2 ns (the pedestal moved by at most 0.12 mV) and the startup bench 0.5 ns (0.013 mV at
 ff_hot). The next CI run took 67 CPU minutes. The chain bench, which did not change, took 37% longer
 than in a run of the day before, so the margin depends on the machine's speed on the day.
+
+The frontend bench ran its 3 us wake-up before three rows, about 40 s a run. The ten mismatch
+samples at ff_hot and the new planted fault would have added some 15 CPU minutes, so the bench now
+starts from the operating point of the wake-up (bias on, PRE closed) and holds PRE for 300 ns. At
+every corner its figures moved by at most 0.07 mV against the long wake-up, and a run takes about
+15 s. CI on a clean clone of commit 0df6ed1 then took 79.1 CPU minutes against the budget of 90.
