@@ -252,14 +252,20 @@ keeps only about two sigma of the noise on NC - NR there.
 
 ## Crossings
 
-`make crossings` ran every bench once at five crossings of the ranges (doc/crossings.md has the
-run, with the extracted core). Every run finished, every decision was right, and every row that
+`make crossings` ran every bench once at five crossings of the ranges, with the extracted core.
+On the restored channel's first front end (commit c64e924) every run finished, every decision was right, and every row that
 holds at every corner was met. The project's rows were met too (pedestal 1.6 to 6.8 mV, drift
 -0.83 to -1.20 mV, threshold step 12.6 to 13.2 mV). Three figures stand out. OUT's distance from
 its quiet-row level after 16400 e- reads 2.64 mV at ff with slow passives, above the 1 mV that
 restore_recovery holds at ss_cold, and it is listed with that row. The average current reads
 25.2 uA there, against the 24 uA that the specification sets at tt alone. The discriminator noise
 misses the 0.3 mV stretch limit at three crossings.
+
+On the front end with the larger gain on NC - NR (commit 40a679d), the crossing runs found one miss.
+At ff, 85 C and 1.08 V the start-up drift is 1.071 mV against 1 mV, where ff_hot at 1.32 V gives
+0.975 mV. Its cause is the one that limits the dummy's size (see "Dummy size against start-up and
+mismatch"), so it is listed in signoff/pending rather than mended by the dummy alone. Every other
+figure met the rows that hold at its crossing.
 
 ## Drawn core
 
