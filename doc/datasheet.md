@@ -295,3 +295,5 @@ signoff/pending lists what is not met, with its reason:
   seven attempts on stage 1, with and without neutralisation of NR's coupling to its tail.
 - fake_hit, 1.7e-6 per row at ff_hot against the stretch limit of 1e-6, which follows from
   enc_total there.
+- The start-up drift at ff, 85 C and 1.08 V, a crossing beyond the three sign-off corners, is 1.071
+  mV against the 1 mV of the startup row (`make crossings`, doc/crossings.md).
