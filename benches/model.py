@@ -291,6 +291,10 @@ def frontend_deck(source, header, netlist, nodes_file):
     return "\n".join([kept[0], f".include {header}", f".include {netlist}"] + kept[1:]) + "\n"
 
 
+# VTH is the last level of the frontend deck's Vvth source
+VTH_PATTERN = r"^Vvth\s.*\s(\S+)\)\s*$"
+
+
 def deck_parameter(source, pattern, what):
     match = re.search(pattern, source, re.MULTILINE)
     if not match:
@@ -301,7 +305,7 @@ def deck_parameter(source, pattern, what):
 def frontend(folder, header, netlist):
     source = FRONTEND_DECK.read_text()
     row_start = deck_parameter(source, r"\btrow\s*=\s*(\S+)", "trow")
-    vth = deck_parameter(source, r"^Vvth\s.*\s(\S+)\)\s*$", "VTH")
+    vth = deck_parameter(source, VTH_PATTERN, "VTH")
     hit_e = deck_parameter(source, r"\bqhit\s*=\s*(\S+)", "qhit") / ELECTRON
     text = frontend_deck(source, header, netlist, "frontend_nodes.txt")
     figures = read_figures(run_spice(folder, "frontend", text),

@@ -6,7 +6,6 @@ import concurrent.futures
 import datetime
 import importlib.util
 import math
-import os
 import re
 import subprocess
 import sys
@@ -172,16 +171,10 @@ def check_sum(result, tolerance=SUM_TOLERANCE):
 
 def bench():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as error:
-        print(f"noise_breakdown: environment incomplete: {error}", file=sys.stderr)
-        return 1
-    try:
-        vth = model.deck_parameter(model.FRONTEND_DECK.read_text(), r"^Vvth\s.*\s(\S+)\)\s*$",
-                                   "VTH")
-        preamp = model.preamp_noise(folder, header, netlist, vth)
+        env = model.environment()
+        folder = env["folder"]
+        vth = model.deck_parameter(model.FRONTEND_DECK.read_text(), model.VTH_PATTERN, "VTH")
+        preamp = model.preamp_noise(folder, env["header"], env["netlist"], vth)
         print(f"out_hold_error_mv = {preamp['out_hold_error_mv']:.4g}")
         model.check_hold_point(preamp["out_hold_error_mv"])
         result = breakdown(*read_spectra(folder / DEVICES_FILE))
