@@ -152,7 +152,8 @@ layout and the other blocks as schematics.
        VBPC has 600 fF. OUT ends restore 2.12 mV off at ss_cold, against 1 mV, since C_CL grew from
        80 to 100 fF for the gain on NC - NR (DR-23); it was 1.15 mV before.
      - Row restore_recovery (bench chain), unmet and pending with its attempts. The 360 e- row
-       after 16400 e- decides right at every corner.
+       after 16400 e-, whose charge arrives at 55 ns within the live window, decides right at
+       every corner.
    * - DR-16
      - high
      - A positive restore pedestal raises the feedback current at ff_hot and eats the hit.

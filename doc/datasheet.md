@@ -2,8 +2,9 @@
 
 PopHit is one pixel channel of a monolithic particle-tracking sensor on IHP SG13G2. It turns the
 charge collected on a 4 fF N-well diode into a binary hit once per 100 ns row at a 100 MHz clock,
-and it powers down between beam spills with a defined wake-up. A seed-pixel charge of 360 e- gives
-a hit at every corner, and zero charge never does.
+and it powers down between beam spills with a defined wake-up. A seed-pixel charge of 360 e- that
+arrives within the row's live window (see Live window) gives a hit at every corner, and zero charge
+never does.
 
 The channel has a common-source preamplifier whose PMOS feedback restores it at the start of every
 row and then holds still, a clamp that performs in-pixel double sampling, a two-stage auto-zeroed
@@ -116,7 +117,8 @@ own budgets beside the specification's.
 | enc_total on NC - NR (project row) | at most 15 e- rms | 33.9 e- rms | ff_hot | extracted | unmet, pending |
 | restore_recovery after 16400 e- (project row) | at most 1 mV at ss_cold | 2.12 mV | ss_cold | extracted | unmet, pending |
 
-Every decision of the chain bench was right at every corner and in every mismatch sample. The
+Every decision of the chain bench, whose charge arrives at 55 ns of the row, within the live
+window, was right at every corner and in every mismatch sample. The
 smallest margin on NC - NR, from the az release to the strobe, is 16.7 mV for 360 e- and -7.4 mV for
 0 e-, both at ff_hot. Two project rows are missed. After a 16400 e- row, OUT ends the restore 2.12 mV
 from its quiet-row level at ss_cold, against 1 mV, because the larger C_CL that wins the gain on
