@@ -69,8 +69,8 @@ Ileak in 0 {ileak}
 Ihit in 0 pwl(0 0 {trow+255n} 0 {trow+255.1n} {qhit/tq} {trow+260n} {qhit/tq} {trow+260.1n} 0)
 
 * front end
-xbias vdd 0 ibias en enb vref vbn vbp vbpc vfb vbpl pophit_bias
-xpre vdd 0 in out pre preb en enb vbn vbp vbpc vfb vbpl out rst rstb wake wakeb pophit_preamp
+xbias vdd 0 ibias en enb vref vbn vbp vbpc vfb vbpl vbpo pophit_bias
+xpre vdd 0 in out pre preb en enb vbn vbp vbpc vfb vbpl vbpo out rst rstb wake wakeb pophit_preamp
 xclamp 0 out nc nr vth vref clamp clampb thr thrb pophit_clamp
 * discriminator core as the load on NC and NR
 xdisc vdd 0 nc nr o2p o2n az azb vbn vbp en enb rst pophit_disc_core

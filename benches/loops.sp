@@ -55,8 +55,8 @@ Cdiode in 0 4f
 Ileak in 0 {ileak}
 
 * front end
-xbias vdd 0 ibias en enb vref vbn vbp vbpc vfb vbpl pophit_bias
-xpre vdd 0 in out pre preb en enb vbn vbp vbpc vfb vbpl fb rst rstb wake wakeb pophit_preamp
+xbias vdd 0 ibias en enb vref vbn vbp vbpc vfb vbpl vbpo pophit_bias
+xpre vdd 0 in out pre preb en enb vbn vbp vbpc vfb vbpl vbpo fb rst rstb wake wakeb pophit_preamp
 xclamp 0 out nc nr vth vref clamp clampb thr thrb pophit_clamp
 * discriminator core as the load on NC and NR
 xdisc vdd 0 nc nr o2p o2n az azb vbn vbp en enb rst pophit_disc_core

@@ -353,7 +353,7 @@ Vnr_charge nr_s nr_row {nr_charge}
 Rnc nc_s nc 2k
 Rnr nr_s nr 2k
 
-xbias vdd 0 ibias en enb vref vbn vbp vbpc vfb vbpl pophit_bias
+xbias vdd 0 ibias en enb vref vbn vbp vbpc vfb vbpl vbpo pophit_bias
 xdisc vdd 0 nc nr o2p o2n az azb vbn vbp en enb eq pophit_disc_core
 xlatch vdd 0 o2p o2n st stb dec enb pophit_latch
 C_dec dec 0 2f
@@ -467,8 +467,8 @@ Vsensor sensor 0 dc 0 ac {{1-probe}}
 Ileak in 0 {{ileak}}
 Iprobe 0 in dc 0 ac {{probe}}
 
-xbias vdd 0 ibias en enb vref vbn vbp vbpc vfb vbpl pophit_bias
-xpre vdd 0 in out pre preb en enb vbn vbp vbpc vfb vbpl out rst rstb wake wakeb pophit_preamp
+xbias vdd 0 ibias en enb vref vbn vbp vbpc vfb vbpl vbpo pophit_bias
+xpre vdd 0 in out pre preb en enb vbn vbp vbpc vfb vbpl vbpo out rst rstb wake wakeb pophit_preamp
 xclamp 0 out nc nr vth vref clamp clampb thr thrb pophit_clamp
 xdisc vdd 0 nc nr o2p o2n az azb vbn vbp en enb rst pophit_disc_core
 

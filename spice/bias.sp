@@ -1,6 +1,6 @@
-* PopHit bias: reference mirror, PMOS lines for the preamplifier and discriminator, VFB and VREF
+* PopHit bias: reference mirror, PMOS lines for the preamplifier and discriminator, VFB, VBPO and VREF
 
-.subckt pophit_bias VDD VSS IBIAS EN EN_B VREF VBN VBP VBPC VFB VBPL
+.subckt pophit_bias VDD VSS IBIAS EN EN_B VREF VBN VBP VBPC VFB VBPL VBPO
 
 * reference diode, 2/2 um by the shared mirror convention
 * The pin reaches the diode through a series switch, wide so it drops a few mV at 1 uA.
@@ -40,8 +40,7 @@ XCvbpl VDD VBPL cap_cmim w=24u l=24u
 
 * VBPC, cascode gate, 0.5 uA into a narrow diode, cascoded like VBPL
 * Vsg near 0.77 V at ss_cold leaves about 0.22 V across the strong-inversion load,
-* just above its saturation voltage. VBPC much lower would let the output clamp,
-* whose gate is on VBPC, leak from OUT and cut the gain.
+* just above its saturation voltage.
 XMcd VBPC VBPC VDD VDD sg13_lv_pmos w=0.15u l=3u
 XMcc1 VBPC EN nc2 VSS sg13_lv_nmos w=0.5u l=0.13u
 XMck nc2 VFB nc1 VSS sg13_lv_nmos w=2u l=0.5u
@@ -58,6 +57,19 @@ XMfc VFB EN_B nf1 VDD sg13_lv_pmos w=0.5u l=0.13u
 XMfd VFB VFB VSS VSS sg13_lv_nmos w=0.36u l=2u
 XMofff VFB EN_B VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XCvfb VFB VSS cap_cmim w=12u l=12u
+
+* VBPO, output clamp gate, 15 to 32 nA through a replica of the clamp
+* The replica hangs from VFB, which sits at OUT's restore level, so the clamp's gate
+* follows OUT's operating point rather than VDD, and at that point the clamp carries
+* a fixed share of the replica's current at every corner and supply. The replica is
+* four times the clamp's width in a well on its source, and the clamp's well is on
+* VDD, whose body effect takes the share down to 0.02 to 0.4 nA. A gate set from
+* VDD, as VBPC is, leaves the clamp on at OUT's level at 1.08 V and 85 C.
+XMor VBPO VBPO VFB VFB sg13_lv_pmos w=32u l=0.3u ng=8
+XMoc VBPO EN no1 VSS sg13_lv_nmos w=0.3u l=0.13u
+XMon no1 VBN VSS VSS sg13_lv_nmos w=0.15u l=20u
+XMoffo VBPO EN_B VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XCvbpo VBPO VSS cap_cmim w=8u l=8u
 
 * VREF, 1 uA into a diode, 0.34 V at tt (0.27 to 0.41 V over the corners)
 * 100 fF holds it against the clamp kicks and lets it settle, NC and NR included, in 0.4 us.

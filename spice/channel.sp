@@ -2,8 +2,8 @@
 
 .subckt pophit_channel VDD VSS IN IBIAS VTH BIAS_EN_D PRE_D RESTORE_D HOLD_D CLAMP_D AZ_D THR_D STROBE_D DEC
 
-x_bias VDD VSS IBIAS en en_b vref vbn vbp vbpc vfb vbpl pophit_bias
-x_preamp VDD VSS IN out pre pre_b en en_b vbn vbp vbpc vfb vbpl out restore restore_b wake wake_b pophit_preamp
+x_bias VDD VSS IBIAS en en_b vref vbn vbp vbpc vfb vbpl vbpo pophit_bias
+x_preamp VDD VSS IN out pre pre_b en en_b vbn vbp vbpc vfb vbpl vbpo out restore restore_b wake wake_b pophit_preamp
 x_clamp VSS out nc nr VTH vref clamp clamp_b thr thr_b pophit_clamp
 x_disc VDD VSS nc nr o2p o2n az az_b vbn vbp en en_b restore pophit_disc_core
 x_latch VDD VSS o2p o2n strobe strobe_b DEC en_b pophit_latch
@@ -34,5 +34,6 @@ Cw_vbp vbp VDD 10f
 Cw_vbpc vbpc VDD 5f
 Cw_vbpl vbpl VDD 5f
 Cw_vfb vfb VSS 5f
+Cw_vbpo vbpo VSS 5f
 
 .ends pophit_channel

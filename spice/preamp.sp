@@ -1,6 +1,6 @@
 * PopHit preamplifier: common source with a switched PMOS feedback that restores it every row
 
-.subckt pophit_preamp VDD VSS IN OUT PRE PRE_B EN EN_B VBN VBP VBPC VFB VBPL FB RESTORE RESTORE_B WAKE WAKE_B
+.subckt pophit_preamp VDD VSS IN OUT PRE PRE_B EN EN_B VBN VBP VBPC VFB VBPL VBPO FB RESTORE RESTORE_B WAKE WAKE_B
 
 * cascoded load, 5 uA
 * The load is five 1/4 um fingers like the VBPL diode, deep in strong inversion
@@ -16,11 +16,14 @@ XMcas OUT VBPC nb2 VDD sg13_lv_pmos w=5u l=0.3u
 * input device, gm/ID near 8 for 40 uS with a 4 fF gate and A_v about 30
 XMin OUT IN VSS VSS sg13_lv_nmos w=0.6u l=1u
 
-* output clamp, off below about 0.85 V at tt
+* output clamp, gate on VBPO, in the load's well
 * A saturating hit would take OUT to VDD, where the load and its cascode leave
 * saturation and kick VBPL and VBPC enough to move the next rows' operating point.
-* The clamp takes the load current instead, from VBPC + |VTP| up.
-XMclp OUT VBPC VSS OUT sg13_lv_pmos w=4u l=0.3u
+* The clamp takes the load current instead, 0.26 to 0.30 V above OUT's operating
+* point at -20 C and 0.32 to 0.37 V above it at 85 C, and carries under 0.4 nA at
+* that point. Its width also sets OUT's band: at 4 um the front end's noise over
+* the window was 4% higher and the first row drifted 1.15 mV at ff_hot.
+XMclp OUT VBPO VSS VDD sg13_lv_pmos w=8u l=0.3u
 
 * feedback PMOS, in its own N-well on FB
 * Its gate fg is on VSS in restore (k = 0), on VFB in k = 1 and on FB in hold (k = 2

@@ -16,8 +16,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "crossings/pophit_crossings.toml"
 LIMITS = "signoff/pophit.limits.toml"
-CROSSINGS = ("ss_cold", "ff_hot_low_supply", "ss_cold_fast_passives", "ff_hot_slow_passives",
-             "tt_low_vddd")
+CROSSINGS = ("ss_cold", "ff_hot_low_supply", "ss_hot_low_supply", "ss_cold_fast_passives",
+             "ff_hot_slow_passives", "tt_low_vddd")
 PARALLEL_RUNS = 4
 
 # Started first so that the short benches fill the gaps at the end.
