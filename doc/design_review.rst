@@ -91,8 +91,8 @@ row or run of this project that covers the finding, or says plainly that nothing
      - The architecture states 25 ns live, and a sweep of arrival time gives the measured window.
        It is wider than planned, because a hit late in the auto-zero is not fully stored.
      - `make arrival-sweep` (records/arrival_sweep.toml): a 360 e- hit is decided for arrivals
-       from 22.5 to 67.5 ns into the row at tt, a window of 45 to 47.5 ns at the three corners,
-       and at least 90% of its signal reaches NC - NR for arrivals from 38 to 70 ns at tt.
+       from 20 to 67.5 ns into the row at tt, a window of 47.5 ns at the three corners,
+       and at least 90% of its signal reaches NC - NR for arrivals from 38 to 69 ns at tt.
    * - DR-11
      - low
      - During power-down and early wake-up, PRE closes the common-source stage in unity feedback
@@ -140,17 +140,18 @@ layout and the other blocks as schematics.
      - The fake-hit figure needs the noise at NC, not the discriminator's alone.
      - The model sums the discriminator, preamplifier, clamp and reset noise at NC.
      - Bench model prints each part and the sum at every corner, now on NC - NR, and row fake_hit
-       is judged on the sum: 1.65 mV rms at tt, of which the front end over the window gives 1.61
-       mV. The front end's equivalent noise charge is 18.0 e- rms at tt (make enc,
+       is judged on the sum: 1.64 mV rms at tt, of which the front end over the window gives 1.59
+       mV. The front end's equivalent noise charge is 17.8 e- rms at tt (make enc,
        records/enc.toml), and row enc_total holds the sum as a charge.
    * - DR-15
      - high
      - At ss_cold the restore is weakest, and after a saturating hit OUT must be back within 1 mV
        by the end of k = 0.
-     - The feedback PMOS is 0.45/0.3 um, about 140 kohm in restore at ss_cold. A 4 um PMOS clamps OUT
-       from VBPC + VTP up, so a saturating hit no longer drives the load out of saturation, and
-       VBPC has 600 fF. OUT ends restore 2.12 mV off at ss_cold, against 1 mV, since C_CL grew from
-       80 to 100 fF for the gain on NC - NR (DR-23); it was 1.15 mV before.
+     - The feedback PMOS is 0.45/0.3 um, about 140 kohm in restore at ss_cold. An 8 um PMOS,
+       its gate on VBPO from a replica of it at OUT's restore level, clamps OUT 0.26 to 0.37 V
+       above its operating point, so a saturating hit no longer drives OUT to VDD, and VBPC has
+       600 fF. OUT ends restore 2.17 mV off at ss_cold, against 1 mV, since C_CL grew from 80 to
+       100 fF for the gain on NC - NR (DR-23); it was 1.15 mV before.
      - Row restore_recovery (bench chain), unmet and pending with its attempts. The 360 e- row
        after 16400 e-, whose charge arrives at 55 ns within the live window, decides right at
        every corner.
@@ -178,7 +179,7 @@ layout and the other blocks as schematics.
      - A 16400 e- hit collapsed OUT to 0.11 V before its own strobe and latched the preamplifier
        low through the next row.
      - With the gate on OUT in hold the feedback current cannot grow, and the restore clears
-       the hit at k = 0. The output clamp stops OUT at about 0.95 V.
+       the hit at k = 0. The output clamp stops OUT 0.26 to 0.37 V above its operating point.
      - Bench chain: the 16400 e- row and the 360 e- row after it decide right at every corner.
    * - DR-19
      - high
@@ -199,7 +200,7 @@ layout and the other blocks as schematics.
      - C_f measured in hold at tt was 1.18 fF with the dummy in the feedback PMOS's well on OUT.
        The dummy now has its own well on VFB, and C_f is 0.90 fF. The sizing script
        (sizing/size_preamp.py) uses the measured C_f, C_IN and NR's share.
-     - Row charge_gain (bench frontend) on NC - NR, worst 75.0 uV/e- at ff_hot against 60.
+     - Row charge_gain (bench frontend) on NC - NR, worst 75.1 uV/e- at ff_hot against 60.
    * - DR-22
      - medium
      - With a separate reset, the feedback PMOS would no longer hold the operating point.
@@ -207,7 +208,7 @@ layout and the other blocks as schematics.
        wake-up, not only its first 50 cycles, so the first row's restore starts from IN = OUT.
        This departs from the plan, which released PRE after 50 cycles and left the gate on VFB.
      - Row reset_stability (bench loops) covers PRE and the restore state, worst 86.1 deg at
-       tt. Row startup (bench startup), worst 0.975 mV at ff_hot.
+       tt. Row startup (bench startup), worst 0.928 mV at ff_hot.
 
 A third round was held on the restored channel with its core drawn. One reader went through the
 landed netlists, benches and layout script beside a clean-clone sign-off run, two scratch runs of
@@ -232,9 +233,9 @@ from the sign-off run that the README's results give.
      - The frontend bench takes the gain on NC - NR and prints the gain at NC and NR's share
        beside it. The dummy moved to its own well on VFB (C_f from 1.18 to 0.90 fF) and C_CL went
        to 100 fF. Neutralisation and a shorter stage-1 pair were tried and not kept (design notes).
-     - Row charge_gain (bench frontend) on NC - NR, worst 75.0 uV/e- at ff_hot. The chain bench
+     - Row charge_gain (bench frontend) on NC - NR, worst 75.1 uV/e- at ff_hot. The chain bench
        prints its own gain on NC - NR from its 360 e- and empty rows, with the charge its pulse
-       injects (88.0, 93.5 and 68.1 uV/e- at tt, ss_cold and ff_hot, from 352.8 e- injected; at ff_hot its empty row follows a 1640 e- row).
+       injects (88.2, 93.8 and 68.3 uV/e- at tt, ss_cold and ff_hot, from 352.8 e- injected; at ff_hot its empty row follows a 1640 e- row).
    * - DR-24
      - high
      - ss_cold: the model bench's noise deck and the loops bench tied IN to its restore level
@@ -242,9 +243,9 @@ from the sign-off run that the README's results give.
        ENC, the noise at NC, the fake-hit figure and the hold loop there were not the circuit's.
      - An inductor holds IN at its restore level at DC only, so the hold point is the circuit's
        own. Both benches print OUT in hold against its restore level and fail beyond 5 mV.
-     - Rows hold_point_model and hold_point_loops (within 5 mV at every corner, worst 2.60
+     - Rows hold_point_model and hold_point_loops (within 5 mV at every corner, worst 2.59
        mV at ff_hot); rows enc_total, fake_hit and preamp_stability now come from that point.
-       enc_total (at most 15 e- rms) is unmet at every corner, worst 33.9 e- at ff_hot, and
+       enc_total (at most 15 e- rms) is unmet at every corner, worst 33.6 e- at ff_hot, and
        pending with three recorded attempts.
    * - DR-25
      - medium
@@ -263,8 +264,8 @@ from the sign-off run that the README's results give.
        Vsg = 0 current, largest at ff_hot, but mismatch ran only at tt.
      - The project's restore rows have twins with 10 fixed-seed samples at ff_hot, and the dummy
        is sized so that both hold (design notes, dummy size against start-up and mismatch).
-     - Rows restore_pedestal_mismatch (worst 9.70 mV) and zero_charge_drift_mismatch (worst
-       1.82 mV), bench frontend, 10 samples at ff_hot.
+     - Rows restore_pedestal_mismatch (worst 6.17 mV) and zero_charge_drift_mismatch (worst
+       1.13 mV), bench frontend, 10 samples at ff_hot.
    * - DR-27
      - low
      - A held-out sequence of 12 hits of 360 e- at random arrival times was reported 4 to 5 times.
@@ -328,3 +329,21 @@ architecture was rewritten for them, and each needs its test when its mode is bu
        decoupling move to the column's foot. This round adds no MIM to the channel for noise.
      - Nothing yet beyond the average_current row at tt: the area and current budget table is
        not written.
+
+A crossing of the ranges that no sign-off corner ran found one more fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-33
+     - high
+     - At ss, 85 C and 1.08 V the VBPC-gated output clamp carries 100 nA at OUT's level, and the
+       gain falls to 53.9 uV/e-.
+     - Clamp gate from a replica at VFB.
+     - Row charge_gain_slow_hot; crossing ss_hot_low_supply.

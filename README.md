@@ -48,11 +48,13 @@ preamplifier until then. READY rises with the first registered decision, 3.12 us
 
 ## Results
 
-Every figure below comes from `signoff run signoff/pophit.toml` and `signoff run
-signoff/pophit_core.toml` on commit 3492fd4 on 2026-12-21, at tt (1.2 V, 27 C), ss_cold (ss, 1.08 V,
--20 C) and ff_hot (ff, 1.32 V, 85 C), with fixed-seed mismatch samples where a row asks for them (at
-tt, and at ff_hot for the restore's two mismatch rows). The CI run on a clean clone of the final
-commit gave the same figures. The discriminator core is simulated as extracted from its layout in
+Every figure below comes from `signoff run signoff/pophit.toml` on commit b17d4f7 and `signoff run
+signoff/pophit_core.toml` on commit 3492fd4 (the drawn core has not changed since), both on
+2026-12-21, at tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C) and ff_hot (ff, 1.32 V, 85 C), with
+fixed-seed mismatch samples where a row asks for them (at tt, and at ff_hot for the restore's two
+mismatch rows). The project row charge_gain_slow_hot runs the frontend bench once more at slow
+transistors, 85 C and 1.08 V with slow passives and 10 pA of leakage. The CI run on a clean clone
+of the final commit gave the same figures. The discriminator core is simulated as extracted from its layout in
 every bench that includes it, and the other blocks as schematics. The model's rows run the
 real-number model with the figures that the same bench measured at that corner. The channel's
 verdict is SIGNOFF OPEN, because restore_recovery and enc_total are unmet and listed in
@@ -63,46 +65,49 @@ verdict is SIGNOFF OPEN, because restore_recovery and enc_total are unmet and li
 | decisions_typical, wrong decisions at tt, first row after wake-up included | 0 | 0 | tt | extracted | met |
 | decisions, wrong decisions at VTH = 0.17 V | 0 | 0 | every corner | extracted | met |
 | decisions_mismatch | 0 | 0 | 10 samples at tt | extracted | met |
-| charge_gain on NC - NR | at least 60 uV/e- | 75.0 uV/e- | ff_hot | extracted | met |
+| charge_gain on NC - NR | at least 60 uV/e- | 75.1 uV/e- | ff_hot | extracted | met |
 | wakeup, PD release to READY | at most 5 us | 3.115 us | every corner | extracted, sequencer in Icarus | met |
 | offset_after_az, sigma | at most 1.5 mV | 0.712 mV | 30 samples at tt | extracted | met |
 | offset_before_az, sigma | reported | 2.92 mV | 30 samples at tt | extracted | reported |
 | noise, discriminator input-referred | at most 0.6 mV rms | 0.374 mV rms | ff_hot | extracted | met |
 | noise_stretch | at most 0.3 mV rms | 0.374 mV rms | ff_hot | extracted | stretch, unmet |
-| supply_step, threshold shift for 20 mV | at most 2 mV | 1.09 mV | ss_cold | extracted | met |
+| supply_step, threshold shift for 20 mV | at most 2 mV | 0.92 mV | ss_cold | extracted | met |
 | average_current on VDD at 100 MHz | at most 24 uA | 22.6 uA | tt | extracted | met |
-| powerdown_current on VDD | at most 200 nA | 71.1 nA | ff_hot | extracted | met |
+| powerdown_current on VDD | at most 200 nA | 71.2 nA | ff_hot | extracted | met |
 | preamp_stability, phase margin | at least 60 deg | 86.1 deg | tt | schematic, extracted core as load | met |
 | reset_stability, phase margin | at least 45 deg | 86.1 deg | tt | schematic, extracted core as load | met |
 | autozero_stability, phase margin | at least 60 deg | 78.8 deg | ss_cold | schematic, the core's stage-2 loop rebuilt | met |
-| startup, drift over the first row | at most 1 mV | 0.975 mV | ff_hot | extracted | met |
-| model_agreement, model's 50% threshold against the transistors' | at most 10 % | 7.29 % | ss_cold | model and extracted | met |
-| fake_hit, per row at VTH = 0.17 V | at most 1e-6 | 1.7e-6 | ff_hot | model | stretch, unmet |
+| startup, drift over the first row | at most 1 mV | 0.928 mV | ff_hot | extracted | met |
+| model_agreement, model's 50% threshold against the transistors' | at most 10 % | 7.57 % | ss_cold | model and extracted | met |
+| fake_hit, per row at VTH = 0.17 V | at most 1e-6 | 2.2e-6 | ff_hot | model | stretch, unmet |
 | logic_bench, failures of the sequencer's self-checking bench | 0 | 0 | | RTL with the model | met |
 | logic_reset, unknown outputs after a power-up with PD high | 0 | 0 | | RTL with the model | met |
 | flow_setup, worst of slow and fast with 5% derate | at least 0 ns | 0.676 ns | slow | routed sequencer | met |
 | flow_hold, worst of slow and fast with 5% derate | at least 0 ns | 0.145 ns | fast | routed sequencer | met |
 | flow_drc, routing and DRC violations | 0 | 0 | | routed sequencer | met |
-| restore_pedestal (project row) | within 10 mV | -4.30 mV | tt | extracted | met |
-| restore_pedestal_mismatch (project row) | within 10 mV | 9.70 mV | 10 samples at ff_hot | extracted | met |
-| zero_charge_drift (project row) | within 2 mV | -1.64 mV | tt | extracted | met |
-| zero_charge_drift_mismatch (project row) | within 2 mV | 1.82 mV | 10 samples at ff_hot | extracted | met |
+| restore_pedestal (project row) | within 10 mV | -4.14 mV | tt | extracted | met |
+| restore_pedestal_mismatch (project row) | within 10 mV | 6.17 mV | 10 samples at ff_hot | extracted | met |
+| zero_charge_drift (project row) | within 2 mV | -1.66 mV | tt | extracted | met |
+| zero_charge_drift_mismatch (project row) | within 2 mV | 1.13 mV | 10 samples at ff_hot | extracted | met |
+| charge_gain_slow_hot on NC - NR (project row) | at least 60 uV/e- | 88.1 uV/e- | ss, 85 C, 1.08 V | extracted | met |
 | threshold_step at NC (project row) | 10 to 16 mV | 11.8 mV | ff_hot | extracted | met |
 | vth_charge, charge from VTH against NT's own (project row) | at most 1.1 | 0.95 | ss_cold | extracted | met |
-| threshold_switch_gap, break before make (project row) | at least 0 ps | 35 ps | ff_hot | extracted | met |
-| hold_point_model, OUT in hold against restore (project row) | within 5 mV | 2.60 mV | ff_hot | extracted | met |
-| hold_point_loops, OUT in hold against restore (project row) | within 5 mV | 2.60 mV | ff_hot | schematic, extracted core as load | met |
-| enc_total on NC - NR (project row) | at most 15 e- rms | 33.9 e- rms | ff_hot | extracted | unmet, pending |
-| restore_recovery after 16400 e- (project row) | at most 1 mV at ss_cold | 2.12 mV | ss_cold | extracted | unmet, pending |
+| threshold_switch_gap, break before make (project row) | at least 0 ps | 35.2 ps | ff_hot | extracted | met |
+| hold_point_model, OUT in hold against restore (project row) | within 5 mV | 2.59 mV | ff_hot | extracted | met |
+| hold_point_loops, OUT in hold against restore (project row) | within 5 mV | 2.59 mV | ff_hot | schematic, extracted core as load | met |
+| enc_total on NC - NR (project row) | at most 15 e- rms | 33.6 e- rms | ff_hot | extracted | unmet, pending |
+| restore_recovery after 16400 e- (project row) | at most 1 mV at ss_cold | 2.17 mV | ss_cold | extracted | unmet, pending |
 | pophit_core: DRC, LVS, extraction | 0 errors, match | 0, match | | layout | met |
 | pophit_core: noise on the extracted core | at most 0.6 mV rms | 0.374 mV rms | ff_hot | extracted | met |
 
-The gain on NC - NR is 89.4, 95.0 and 75.0 uV/e- at tt, ss_cold and ff_hot (102.1, 107.8 and 86.2 at
-NC alone, with NR following NC by 12 to 13%). The front end's noise as a charge (enc_total) is 18.5,
-15.9 and 33.9 e- rms, from the circuit's own hold point. At VTH = 0.17 V the transistors' 50% point
-is 182, 199 and 166 e-, near the middle of 0 and 360 e- at every corner. The chain's smallest margin
-is 16.7 mV for 360 e- and -7.4 mV for 0 e- (both ff_hot), measured on NC - NR from the az release
-to the strobe. All five planted faults are caught: C_T at ten times its area, the dummy driven in
+The gain on NC - NR is 89.3, 95.0 and 75.1 uV/e- at tt, ss_cold and ff_hot (102.0, 107.9 and 86.3 at
+NC alone, with NR following NC by 12 to 13%), and 88.1 uV/e- at slow transistors, 85 C and 1.08 V.
+The front end's noise as a charge (enc_total) is 18.3, 15.7 and 33.6 e- rms, from the circuit's own
+hold point. At VTH = 0.17 V the transistors' 50% point is 181, 201 and 163 e-, near the middle of 0
+and 360 e- at every corner. The chain's smallest margin is 16.6 mV for 360 e- and -7.4 mV for 0 e-
+(both ff_hot), measured on NC - NR from the az release to the strobe. At slow transistors, 85 C and
+1.08 V, a crossing of the ranges that no sign-off corner runs, the 360 e- row directly after a
+16400 e- row decides 0, which `signoff/pending` lists. All five planted faults are caught: C_T at ten times its area, the dummy driven in
 step with the feedback PMOS, the threshold switches' drives overlapping, a C1+ unit wired as C1-
 (layout) and the strobe decoded one cycle late (logic). The drawn core is 55.6 by 76.8 um.
 `signoff/pending` lists everything that is not met, with its reason.

@@ -4,7 +4,8 @@ PopHit is one pixel channel of a monolithic particle-tracking sensor on IHP SG13
 charge collected on a 4 fF N-well diode into a binary hit once per 100 ns row at a 100 MHz clock,
 and it powers down between beam spills with a defined wake-up. A seed-pixel charge of 360 e- that
 arrives within the row's live window (see Live window) gives a hit at every corner, and zero charge
-never does.
+never does. In the row directly after a saturating hit it can be missed at slow transistors, 85 C
+and 1.08 V (see Open items).
 
 The channel has a common-source preamplifier whose PMOS feedback restores it at the start of every
 row and then holds still, a clamp that performs in-pixel double sampling, a two-stage auto-zeroed
@@ -50,7 +51,7 @@ The timing diagram comes from the RTL in Icarus (tb/row_trace_tb.sv, drawn by
 The threshold is set by the VTH pin. It is coupled onto NC through C_T, so the step at NC is VTH x
 C_T / C_NC, about 72 mV per volt, and the discriminator sees about 62 mV per volt on NC - NR. At VTH
 = 0.17 V, which holds at every corner, the step at NC is 12 mV and the transistors' 50% point lies at
-182, 199 and 166 e- at tt, ss_cold and ff_hot, near the middle of 0 and 360 e- at every corner.
+181, 201 and 163 e- at tt, ss_cold and ff_hot, near the middle of 0 and 360 e- at every corner.
 
 PD is asynchronous. Its rise puts every phase in its power-down state at once, clears HIT and
 READY, and gates CLK off inside the sequencer. A PD pulse of any length starts a full wake-up.
@@ -72,9 +73,10 @@ READY, and gates CLK off inside the sequencer. A PD pulse of any length starts a
 ## Characteristics
 
 Every figure in this table comes from `signoff run signoff/pophit.toml` of 2026-12-21 on commit
-3492fd4, at tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C) and ff_hot (ff, 1.32 V, 85 C), with
+b17d4f7, at tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C) and ff_hot (ff, 1.32 V, 85 C), with
 fixed-seed mismatch samples at tt where a row asks for them and at ff_hot for the restore's two
-mismatch rows. "Extracted" means that the bench ran the discriminator core as extracted from its
+mismatch rows, and once more at slow transistors, 85 C and 1.08 V with slow passives and 10 pA of
+sensor leakage for the project row charge_gain_slow_hot. "Extracted" means that the bench ran the discriminator core as extracted from its
 layout, with the other blocks as schematics. The model's rows run the real-number model in Icarus
 with figures that the same bench measured on the transistors at that corner. The sequencer's rows
 come from its RTL and from the stock OpenROAD flow. Rows marked as project rows are the project's
@@ -85,45 +87,53 @@ own budgets beside the specification's.
 | decisions_typical, wrong decisions at tt, first row after wake-up included | 0 | 0 | tt | extracted | met |
 | decisions, wrong decisions at VTH = 0.17 V | 0 | 0 | every corner | extracted | met |
 | decisions_mismatch | 0 | 0 | 10 samples at tt | extracted | met |
-| charge_gain on NC - NR | at least 60 uV/e- | 75.0 uV/e- | ff_hot | extracted | met |
+| charge_gain on NC - NR | at least 60 uV/e- | 75.1 uV/e- | ff_hot | extracted | met |
 | wakeup, PD release to READY | at most 5 us | 3.115 us | every corner | extracted, sequencer in Icarus | met |
 | offset_after_az, sigma | at most 1.5 mV | 0.712 mV | 30 samples at tt | extracted | met |
 | offset_before_az, sigma | reported | 2.92 mV | 30 samples at tt | extracted | reported |
 | noise, discriminator input-referred | at most 0.6 mV rms | 0.374 mV rms | ff_hot | extracted | met |
 | noise_stretch | at most 0.3 mV rms | 0.374 mV rms | ff_hot | extracted | stretch, unmet |
-| supply_step, threshold shift for 20 mV | at most 2 mV | 1.09 mV | ss_cold | extracted | met |
+| supply_step, threshold shift for 20 mV | at most 2 mV | 0.92 mV | ss_cold | extracted | met |
 | average_current on VDD at 100 MHz | at most 24 uA | 22.6 uA | tt | extracted | met |
-| powerdown_current on VDD | at most 200 nA | 71.1 nA | ff_hot | extracted | met |
+| powerdown_current on VDD | at most 200 nA | 71.2 nA | ff_hot | extracted | met |
 | preamp_stability, phase margin | at least 60 deg | 86.1 deg | tt | schematic, extracted core as load | met |
 | reset_stability, phase margin | at least 45 deg | 86.1 deg | tt | schematic, extracted core as load | met |
 | autozero_stability, phase margin | at least 60 deg | 78.8 deg | ss_cold | schematic, the core's stage-2 loop rebuilt | met |
-| startup, drift over the first row | at most 1 mV | 0.975 mV | ff_hot | extracted | met |
-| model_agreement, model's 50% threshold against the transistors' | at most 10 % | 7.29 % | ss_cold | model and extracted | met |
-| fake_hit, per row at VTH = 0.17 V | at most 1e-6 | 1.7e-6 | ff_hot | model | stretch, unmet |
+| startup, drift over the first row | at most 1 mV | 0.928 mV | ff_hot | extracted | met |
+| model_agreement, model's 50% threshold against the transistors' | at most 10 % | 7.57 % | ss_cold | model and extracted | met |
+| fake_hit, per row at VTH = 0.17 V | at most 1e-6 | 2.2e-6 | ff_hot | model | stretch, unmet |
 | logic_bench, failures of the sequencer's self-checking bench | 0 | 0 | | RTL with the model | met |
 | logic_reset, unknown outputs after a power-up with PD high | 0 | 0 | | RTL with the model | met |
 | flow_setup, worst of slow and fast with 5% derate | at least 0 ns | 0.676 ns | slow | routed sequencer | met |
 | flow_hold, worst of slow and fast with 5% derate | at least 0 ns | 0.145 ns | fast | routed sequencer | met |
 | flow_drc, routing and DRC violations | 0 | 0 | | routed sequencer | met |
-| restore_pedestal (project row) | within 10 mV | -4.30 mV | tt | extracted | met |
-| restore_pedestal_mismatch (project row) | within 10 mV | 9.70 mV | 10 samples at ff_hot | extracted | met |
-| zero_charge_drift (project row) | within 2 mV | -1.64 mV | tt | extracted | met |
-| zero_charge_drift_mismatch (project row) | within 2 mV | 1.82 mV | 10 samples at ff_hot | extracted | met |
+| restore_pedestal (project row) | within 10 mV | -4.14 mV | tt | extracted | met |
+| restore_pedestal_mismatch (project row) | within 10 mV | 6.17 mV | 10 samples at ff_hot | extracted | met |
+| zero_charge_drift (project row) | within 2 mV | -1.66 mV | tt | extracted | met |
+| zero_charge_drift_mismatch (project row) | within 2 mV | 1.13 mV | 10 samples at ff_hot | extracted | met |
+| charge_gain_slow_hot on NC - NR (project row) | at least 60 uV/e- | 88.1 uV/e- | ss, 85 C, 1.08 V | extracted | met |
 | threshold_step at NC (project row) | 10 to 16 mV | 11.8 mV | ff_hot | extracted | met |
 | vth_charge, charge from VTH against NT's own (project row) | at most 1.1 | 0.95 | ss_cold | extracted | met |
-| threshold_switch_gap, break before make (project row) | at least 0 ps | 35 ps | ff_hot | extracted | met |
-| hold_point_model, OUT in hold against restore (project row) | within 5 mV | 2.60 mV | ff_hot | extracted | met |
-| hold_point_loops, OUT in hold against restore (project row) | within 5 mV | 2.60 mV | ff_hot | schematic, extracted core as load | met |
-| enc_total on NC - NR (project row) | at most 15 e- rms | 33.9 e- rms | ff_hot | extracted | unmet, pending |
-| restore_recovery after 16400 e- (project row) | at most 1 mV at ss_cold | 2.12 mV | ss_cold | extracted | unmet, pending |
+| threshold_switch_gap, break before make (project row) | at least 0 ps | 35.2 ps | ff_hot | extracted | met |
+| hold_point_model, OUT in hold against restore (project row) | within 5 mV | 2.59 mV | ff_hot | extracted | met |
+| hold_point_loops, OUT in hold against restore (project row) | within 5 mV | 2.59 mV | ff_hot | schematic, extracted core as load | met |
+| enc_total on NC - NR (project row) | at most 15 e- rms | 33.6 e- rms | ff_hot | extracted | unmet, pending |
+| restore_recovery after 16400 e- (project row) | at most 1 mV at ss_cold | 2.17 mV | ss_cold | extracted | unmet, pending |
 
 Every decision of the chain bench, whose charge arrives at 55 ns of the row, within the live
 window, was right at every corner and in every mismatch sample. The
-smallest margin on NC - NR, from the az release to the strobe, is 16.7 mV for 360 e- and -7.4 mV for
-0 e-, both at ff_hot. Two project rows are missed. After a 16400 e- row, OUT ends the restore 2.12 mV
+smallest margin on NC - NR, from the az release to the strobe, is 16.6 mV for 360 e- and -7.4 mV for
+0 e-, both at ff_hot. Two project rows are missed. After a 16400 e- row, OUT ends the restore 2.17 mV
 from its quiet-row level at ss_cold, against 1 mV, because the larger C_CL that wins the gain on
 NC - NR slows the restore's tail; the next row still decides right. The front end's noise as a
-charge is 33.9 e- rms at ff_hot against 15 (below). The design notes record the attempts at both.
+charge is 33.6 e- rms at ff_hot against 15 (below). The design notes record the attempts at both.
+
+The specification's ranges also meet at slow transistors, 85 C and 1.08 V, which no sign-off
+corner runs. There the gain on NC - NR is 88.1 uV/e- (row charge_gain_slow_hot), and the whole
+channel gives 87.4 to 89.5 uV/e- over the nominal circuit and ten mismatch samples. At that point,
+though, a saturated OUT ends the next restore about 6 mV off, and the 360 e- row directly after a
+16400 e- row decides 0 in the nominal circuit and in 9 of the 10 samples (one sample also misses
+the 360 e- row after 1640 e-). This is listed in signoff/pending.
 
 ## Noise and threshold
 
@@ -137,21 +147,21 @@ estimates. The noise charge (enc_total) is the total divided by the charge gain 
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Charge gain on NC - NR (uV/e-) | 89.4 | 95.0 | 75.0 |
-| Charge gain at NC alone (uV/e-) | 102.1 | 107.8 | 86.2 |
+| Charge gain on NC - NR (uV/e-) | 89.3 | 95.0 | 75.1 |
+| Charge gain at NC alone (uV/e-) | 102.0 | 107.9 | 86.3 |
 | Share of NC's step that NR follows | 12.4% | 11.9% | 13.0% |
-| Threshold step on NC - NR for 0.17 V (mV) | 10.6 | 10.5 | 10.2 |
-| Model offset on NC - NR: drift and trip (mV) | -5.07 | -6.92 | -1.63 |
-| Front end over the window (mV rms) | 1.61 | 1.48 | 2.12 |
+| Threshold step on NC - NR for 0.17 V (mV) | 10.6 | 10.6 | 10.1 |
+| Model offset on NC - NR: drift and trip (mV) | -4.98 | -7.04 | -1.44 |
+| Front end over the window (mV rms) | 1.59 | 1.46 | 2.11 |
 | Discriminator with sampled kT/C (mV rms) | 0.31 | 0.26 | 0.37 |
-| Restore residue (mV rms) | 0.23 | 0.14 | 1.35 |
-| Total on NC - NR (mV rms) | 1.65 | 1.51 | 2.54 |
-| Front end's ENC (e- rms) | 18.0 | 15.6 | 28.2 |
-| enc_total, all parts (e- rms) | 18.5 | 15.9 | 33.9 |
-| 50% threshold, transistors (e-) | 181.8 | 199.3 | 165.6 |
-| 50% threshold, model (e-) | 176.5 | 184.8 | 159.1 |
-| Model against transistors | -2.9% | -7.3% | -3.9% |
-| Fake hits per row at 0.17 V | 1.2e-21 | 2.5e-31 | 1.7e-6 |
+| Restore residue (mV rms) | 0.26 | 0.17 | 1.33 |
+| Total on NC - NR (mV rms) | 1.64 | 1.49 | 2.53 |
+| Front end's ENC (e- rms) | 17.8 | 15.3 | 28.1 |
+| enc_total, all parts (e- rms) | 18.3 | 15.7 | 33.6 |
+| 50% threshold, transistors (e-) | 181.1 | 201.5 | 162.8 |
+| 50% threshold, model (e-) | 175.8 | 186.2 | 156.3 |
+| Model against transistors | -2.9% | -7.6% | -4.0% |
+| Fake hits per row at 0.17 V | 8.4e-22 | 1.3e-32 | 2.2e-6 |
 
 These figures come from the model bench and the frontend bench in the sign-off run of the table
 above. `make enc` records the front end's ENC alone in records/enc.toml. enc_total misses its
@@ -160,20 +170,20 @@ its stretch limit of 1e-6. The earlier ss_cold figures (9 e- and 3e-87 fake hits
 point on the output clamp and were not the circuit's.
 
 `make noise-breakdown` splits the front end's part by device group (records/noise_breakdown.toml,
-commit 354e28d, which has the same circuits). Each device's .noise spectrum is weighted by the
-double sampling, and the groups add in power to the total.
+commit b17d4f7). Each device's .noise spectrum is weighted by the double sampling, and the groups
+add in power to the total.
 
 | Group, mV rms on NC - NR | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Input device | 0.87 | 0.82 | 0.93 |
-| Load and cascode | 1.14 | 1.05 | 1.24 |
-| Bias block (VBPL and VBPC lines, mirrors) | 0.38 | 0.34 | 0.42 |
+| Input device | 0.87 | 0.81 | 0.93 |
+| Load and cascode | 1.12 | 1.03 | 1.24 |
+| Bias block (lines and mirrors) | 0.38 | 0.34 | 0.42 |
 | Feedback PMOS and dummy | 0.16 | 0.04 | 1.21 |
-| Threshold switches | 0.21 | 0.21 | 0.22 |
+| Threshold switches | 0.21 | 0.20 | 0.22 |
 | Clamp | 0.03 | 0.03 | 0.03 |
-| Discriminator devices in hold | 0.53 | 0.48 | 0.59 |
-| Other | 0.15 | 0.14 | 0.15 |
-| Total | 1.61 | 1.48 | 2.12 |
+| Discriminator devices in hold | 0.52 | 0.47 | 0.59 |
+| Other | 0.14 | 0.14 | 0.15 |
+| Total | 1.59 | 1.46 | 2.11 |
 
 The load is the largest part at tt and ss_cold, even in strong inversion, and the feedback PMOS's
 channel at Vsg = 0, which carries about 250 pA at ff_hot, joins it there. A quieter front end needs
@@ -183,7 +193,7 @@ input area for the load and the input device.
 ### VTH source
 
 VTH is a switched load. At the k = 0 edge each channel's NT node rises from VSS to VTH and draws
-1.62 to 2.03 fC from the pin (frontend bench, vth_charge_fc at ff_hot and ss_cold). That is 0.88
+1.62 to 2.02 fC from the pin (frontend bench, vth_charge_fc at ff_hot and ss_cold). That is 0.88
 to 0.95 times what NT's own capacitance of 10.8 to 12.6 fF takes for its swing (row vth_charge,
 at most 1.1). The threshold switches break before they make, by 35 to 198 ps, so no crowbar charge
 adds to it. A column of 512 channels draws about 0.8 to 1.0 pC at that edge
@@ -210,19 +220,19 @@ two lower thresholds. The plots come from the same sign-off run and are drawn by
 
 A hit counts fully only if its charge arrives within the live window of the row. `make
 arrival-sweep` moves a 360 e- hit, collected over 5 ns, across one row in 2.5 ns steps
-(records/arrival_sweep.toml, commit 354e28d, schematic blocks with the extracted core).
+(records/arrival_sweep.toml, commit b17d4f7, schematic blocks with the extracted core).
 
 | Corner | 360 e- decided for arrivals | Live window | 90% of the signal on NC - NR for arrivals |
 |---|---|---|---|
-| tt | 22.5 to 67.5 ns | 45 ns | 37.6 to 69.7 ns |
-| ss_cold | 17.5 to 65 ns | 47.5 ns | 37.7 to 70.9 ns |
-| ff_hot | 25 to 72.5 ns | 47.5 ns | 40.0 to 73.0 ns |
+| tt | 20 to 67.5 ns | 47.5 ns | 37.5 to 69.3 ns |
+| ss_cold | 17.5 to 65 ns | 47.5 ns | 37.7 to 70.3 ns |
+| ff_hot | 25 to 72.5 ns | 47.5 ns | 39.9 to 72.9 ns |
 
 Arrival times count from the start of the row (restore at 0 ns, az release at 40 ns, strobe at
 90 ns) to the start of the 5 ns pulse. A hit of 360 e- needs only a little more than half of its
 signal to pass the threshold, so its window is wider than the span where the signal arrives whole.
 
-A lone channel therefore reports only 45 to 48% of 360 e- hits that arrive at random times in a
+A lone channel therefore reports only about 48% of 360 e- hits that arrive at random times in a
 spill, at every corner. The rest of each row is dead time, because every row restores the
 preamplifier at k = 0 and stores the baseline and the offsets until the az release, so a hit that
 arrives then is lost, in a column too. The window opens before the az release, because stage 1 is
@@ -291,11 +301,14 @@ which the sequencer's logic bench reads.
 
 signoff/pending lists what is not met, with its reason:
 
-- restore_recovery, 2.12 mV at ss_cold against 1 mV, as above.
-- enc_total, 18.5, 15.9 and 33.9 e- rms at tt, ss_cold and ff_hot against 15, as above.
+- restore_recovery, 2.17 mV at ss_cold against 1 mV, as above.
+- enc_total, 18.3, 15.7 and 33.6 e- rms at tt, ss_cold and ff_hot against 15, as above.
 - noise_stretch, 0.374 mV rms at ff_hot against the stretch limit of 0.3 mV. The design notes record
   seven attempts on stage 1, with and without neutralisation of NR's coupling to its tail.
-- fake_hit, 1.7e-6 per row at ff_hot against the stretch limit of 1e-6, which follows from
+- fake_hit, 2.2e-6 per row at ff_hot against the stretch limit of 1e-6, which follows from
   enc_total there.
-- The start-up drift at ff, 85 C and 1.08 V, a crossing beyond the three sign-off corners, is 1.071
+- The start-up drift at ff, 85 C and 1.08 V, a crossing beyond the three sign-off corners, is 1.048
   mV against the 1 mV of the startup row (`make crossings`, doc/crossings.md).
+- At slow transistors, 85 C and 1.08 V, another such crossing, a 360 e- hit in the row directly
+  after a saturating hit is missed, as above. The restore there leaves OUT about 6 mV off after a
+  saturated row, and a mend needs a faster restore at that point.

@@ -252,7 +252,7 @@ keeps only about two sigma of the noise on NC - NR there.
 
 ## Crossings
 
-`make crossings` ran every bench once at five crossings of the ranges, with the extracted core.
+`make crossings` runs every bench once at the crossings of the ranges, with the extracted core.
 On the restored channel's first front end (commit c64e924) every run finished, every decision was right, and every row that
 holds at every corner was met. The project's rows were met too (pedestal 1.6 to 6.8 mV, drift
 -0.83 to -1.20 mV, threshold step 12.6 to 13.2 mV). Three figures stand out. OUT's distance from
@@ -266,6 +266,13 @@ At ff, 85 C and 1.08 V the start-up drift is 1.071 mV against 1 mV, where ff_hot
 0.975 mV. Its cause is the one that limits the dummy's size (see "Dummy size against start-up and
 mismatch"), so it is listed in signoff/pending rather than mended by the dummy alone. Every other
 figure met the rows that hold at its crossing.
+
+The crossing ss_hot_low_supply (slow transistors, 85 C, 1.08 V, slow passives, 10 pA) joined the
+runs when the output clamp was found on at OUT's level there (see "Output clamp at slow transistors
+and 85 C"). On the replica-gated clamp (commit b17d4f7) the gain on NC - NR is 88.2 uV/e- there and
+the supply step moves the threshold by 1.02 mV. Two figures miss. The chain's 360 e- row after
+16400 e- decides 0 at ss_hot_low_supply, and the start-up drift at ff_hot_low_supply is 1.048 mV
+against 1 mV. Both are listed in signoff/pending.
 
 ## Drawn core
 
@@ -472,6 +479,80 @@ and the 10 um pair with 8 um loads, balanced switches and 3.5 fF, drawn and extr
 with 48.8 uV/e- on the old front end. Lower noise needs a larger A1 or a wider pair, a wider pair
 needs stronger neutralisation, and a larger A1 raises the loop gain of any neutralisation, so the
 threshold step at ss_cold leaves its range.
+
+## Output clamp at slow transistors and 85 C
+
+**Clamp on at OUT's level.** The output clamp had its gate on VBPC. The VBPC diode, 0.15/3 um at
+0.5 uA, is deep in strong inversion, so its Vsg grows with temperature and reaches about 0.83 V at
+ss and 85 C. At 1.08 V VBPC then sat at 0.25 V, and the clamp carried about 100 nA with 2.5 uS at
+OUT's 0.52 V. The gain on NC - NR fell to 53.9 uV/e- there (frontend bench at ss_cold with 85 C and
+10 pA), against the 60 uV/e- that every corner of the ranges must meet. No sign-off corner or
+crossing ran slow transistors hot, and the bias's own comment had set VBPC against the clamp at
+ss_cold alone. The project row charge_gain_slow_hot now holds the frontend gain there, and the
+crossing ss_hot_low_supply runs every bench there.
+
+**Why a gate from VDD cannot serve.** At 1.08 V and 85 C only 0.21 V lie between OUT's operating
+point (0.52 V) and the level at which the load leaves saturation (0.73 V, the load current 1% down),
+while one MOS clamp needs about 0.33 V there to go from 0.5 nA to the 5 uA of the load. A gate set
+a fixed step below VDD must either leak at 85 C or let a saturated OUT rise well past the load's
+edge at -20 C. A separate 0.15/3 um diode at 0.25 uA kept the clamp under 0.2 nA at every corner but
+held a saturated OUT at 0.94 V at ss_cold, and restore_recovery rose from 2.12 to 2.59 mV.
+
+**Replica gate.** VBPO now comes from a replica of the clamp that hangs from VFB, which sits at
+OUT's restore level, and carries 15 to 32 nA from VBN. The clamp's gate thus follows OUT's operating
+point, and the clamp carries a fixed share of the replica's current there. The replica is four
+times the clamp's width in a well on its source, while the clamp sits in the load's well, whose
+body effect brings the share down. A .op sweep of the bias with the clamp over ss, tt and ff, -20,
+27 and 85 C and 1.08, 1.2 and 1.32 V gives 0.02 to 0.4 nA at OUT's operating point, and the full
+load current 0.26 to 0.30 V above it at -20 C and 0.32 to 0.37 V above it at 85 C.
+
+**OUT's capacitance.** The old clamp's well and gate sat on OUT and gave it a few fF. With a 4 um
+clamp in the load's well, the front end's noise over the window rose by 4% at every corner, and the
+first row's drift at ff_hot reached 1.15 mV against the startup row's 1 mV. An ideal 3 fF from OUT
+to VSS brought both back (0.937 mV), and so does an 8 um clamp with a 32 um replica, which is kept
+(0.928 mV). A kit MIM of 3 fF did the same for the drift, but it moved every later device's
+mismatch draw, and the fixed-seed sample 7 at ff_hot then read a pedestal of -8.54 mV and a drift of
+3.03 mV against 2 mV. The drift at ff_hot runs at about -0.35 times the pedestal, so the drift bound
+holds the pedestal within about -5.7 mV, tighter than the pedestal's own row. The draws of the kept
+netlist stay within 1.13 mV of drift.
+
+Clamp gates tried, with the clamp's current at OUT's level at the worst point of the .op sweep and
+the frontend gain at ss, 85 C and 1.08 V (scratch `signoff sim` runs of each version):
+
+| Clamp gate | Clamp at OUT's level | Gain at ss, 85 C, 1.08 V | restore_recovery at ss_cold | Result |
+|---|---|---|---|---|
+| VBPC, 4 um clamp in a well on OUT | 98 nA | 53.9 uV/e- | 2.12 mV | the fault |
+| diode 0.15/3 um at 0.25 uA, 4 um clamp | 0.16 nA | 89.3 uV/e- | 2.59 mV | saturated OUT too high at ss_cold |
+| replica 16 um at 15 to 27 nA, 4 um clamp | 0.39 nA | 89.2 uV/e- | 2.01 mV | first row at ff_hot 1.15 mV |
+| replica 32 um at 15 to 32 nA, 8 um clamp | 0.39 nA | 88.1 uV/e- | 2.17 mV | kept |
+
+The kept version's figures come from the sign-off run of commit b17d4f7.
+
+**Recovery after a saturating hit at ss, 85 C and 1.08 V.** With the clamp off at OUT's level, a
+saturated OUT there sits 0.32 to 0.37 V above its operating point, against 0.18 V while the old
+clamp leaked. The restore at that point leaves 18 to 19 mV at OUT per volt of that step (chain
+bench, restore_error_mv over the saturated OUT's height), so OUT ends k = 0 6.4 mV off and IN about
+4 mV high. In hold OUT then falls, NC - NR stands about 24 mV off at the az release, and the
+threshold step with its switching kick drives stage 1 past its linear range. The 360 e- row
+directly after 16400 e- then decides 0, although NC - NR gains 18.1 mV over its window. The chain
+bench at that point (`signoff sim signoff/pophit.toml chain --corner ss_cold --at temp=85 --at
+ileak=1e-11 --samples 10`, commit b17d4f7) gives a gain on NC - NR of 87.4 to 89.5 uV/e- over the
+nominal circuit and the ten mismatch samples, and that one wrong decision in the nominal run and in
+9 of the samples. Sample 8 also decides 0 on the 360 e- row after 1640 e-, whose unclamped OUT
+rises about 0.2 V there. The old circuit decided right there with 51.6 uV/e- and 9.8 mV of margin
+on that row. A clamp that leaks more catches OUT lower, so its current at OUT's level was tried
+higher (chain bench at that point, extracted core):
+
+| Clamp at OUT's level, ss, 85 C, 1.08 V | Saturated OUT | restore_error_mv | 360 e- after 16400 e-, nominal | Mismatch samples wrong |
+|---|---|---|---|---|
+| 0.23 nA (kept, 8 um) | 0.85 V | 6.42 | decided 0 | 9 of 10 |
+| 1.4 nA (4 um) | 0.81 V | 5.08 | decided 0 | not run |
+| 1.9 nA (4 um) | 0.80 V | 4.91 | decided 1 | 5 of 10 |
+| 2.8 nA (4 um) | 0.79 V | 4.70 | decided 1 | 5 of 10 |
+
+None holds every sample, and each step costs the clamp's off state, so the kept clamp stays off and
+the row is listed in signoff/pending. A mend needs a restore that settles faster at slow
+transistors, 85 C and 1.08 V, or a stage 1 that takes a larger offset at the az release.
 
 ## CI time
 
