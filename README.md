@@ -112,33 +112,34 @@ step with the feedback PMOS, the threshold switches' drives overlapping, a C1+ u
 (layout) and the strobe decoded one cycle late (logic). The drawn core is 55.6 by 76.8 um.
 `signoff/pending` lists everything that is not met, with its reason.
 
-CI on a clean clone of commit 0df6ed1 with an empty HOME (`.ci/run`, set-up, build, tests and both
-sign-off runs) took 12 min 31 s of wall time and 79.1 CPU minutes (4748 s of user and system time)
+CI on a clean clone of commit 0e8dbdb with an empty HOME (`.ci/run`, set-up, build, tests and both
+sign-off runs) took 8 min 11 s of wall time and 53.1 CPU minutes (3189 s of user and system time)
 on 8 cores, as `/usr/bin/time` measured it, within the budget of 90 CPU minutes. It ended with SIGNOFF
 OPEN for pophit and SIGNOFF PASS for pophit_core, with every figure equal to the table above. Earlier
-runs of the same benches varied by up to 37% in time between days, so the margin is smaller than it
-looks. Each ngspice run is one thread on a core of its own, so the time of a run, taken from the
-stamps of its log files by `tools/bench_times.py`, stands for its CPU time. In that run:
+runs of the same benches took up to 79 CPU minutes and varied by up to 37% in time between days, so
+the margin is smaller than it looks. Each ngspice run is one thread on a core of its own, so the
+time of a run, taken from the stamps of its log files by `tools/bench_times.py`, stands for its CPU
+time. In that run:
 
 | Bench | Runs | CPU s | Longest run s |
 |---|---|---|---|
-| chain | 13 | 2079 | 175 |
-| model | 3 | 611 | 205 |
-| offset | 30 | 594 | 23 |
-| supply | 3 | 486 | 172 |
-| flow | 1 | 217 | 217 |
-| frontend | 13 | 199 | 17 |
-| startup | 3 | 159 | 54 |
-| loops | 3 | 121 | 53 |
-| noise | 3 | 16 | 6 |
-| powerdown | 1 | 5 | 5 |
-| logic | 1 | 3 | 3 |
-| all | 74 | 4488 | |
+| chain | 13 | 1330 | 118 |
+| model | 3 | 441 | 168 |
+| supply | 3 | 405 | 186 |
+| offset | 30 | 372 | 15 |
+| flow | 1 | 143 | 143 |
+| frontend | 14 | 139 | 12 |
+| startup | 3 | 100 | 36 |
+| loops | 3 | 74 | 28 |
+| noise | 3 | 11 | 4 |
+| powerdown | 1 | 4 | 4 |
+| logic | 1 | 2 | 2 |
+| all | 75 | 3021 | |
 
 The flow bench runs OpenROAD with two threads, so its figure is wall time. The frontend bench now
 starts from the operating point of the wake-up rather than simulating 3 us of it, which made its
-ten mismatch samples at ff_hot affordable. The planted faults took 39 s of wall time and the drawn
-core's configuration about 30 s more.
+ten mismatch samples at ff_hot affordable. The planted faults took 22 s of wall time and the drawn
+core's configuration about 20 s more.
 
 Records too long for CI are make targets, and their results are committed:
 

@@ -568,4 +568,6 @@ The frontend bench ran its 3 us wake-up before three rows, about 40 s a run. The
 samples at ff_hot and the new planted fault would have added some 15 CPU minutes, so the bench now
 starts from the operating point of the wake-up (bias on, PRE closed) and holds PRE for 300 ns. At
 every corner its figures moved by at most 0.07 mV against the long wake-up, and a run takes about
-15 s. CI on a clean clone of commit 0df6ed1 then took 79.1 CPU minutes against the budget of 90.
+15 s. CI on a clean clone of commit 0df6ed1 then took 79.1 CPU minutes against the budget of 90. CI on commit
+0e8dbdb, with the replica-gated output clamp and the row at slow transistors, 85 C and 1.08 V,
+took 53.1 CPU minutes.
