@@ -186,3 +186,19 @@ def test_table_names_misses_and_failures(tmp_path):
         "frontend.vref_v not printed at ss_cold",
         "frontend at tt_low_vddd void: " + void.reason,
     ]
+
+
+# Default crossings
+
+def test_default_crossings_repeat_ss_cold_then_the_added_corners_in_order():
+    limits_config = {"corner": [{"name": "tt"}, {"name": "ss_cold"}, {"name": "ff_hot"}]}
+    config = {"corner": limits_config["corner"] + [{"name": "hot_low"}, {"name": "cold_fast"}]}
+    assert crossings.default_crossings(config, limits_config) == ["ss_cold", "hot_low", "cold_fast"]
+
+
+def test_default_crossings_of_the_project_configuration():
+    config = crossings.load_config(crossings.CONFIG)
+    limits_config = crossings.load_config(crossings.LIMITS)
+    assert crossings.default_crossings(config, limits_config) == [
+        "ss_cold", "ff_hot_low_supply", "ss_hot_low_supply", "ss_cold_fast_passives",
+        "ff_hot_slow_passives", "tt_low_vddd"]

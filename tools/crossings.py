@@ -16,8 +16,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "crossings/pophit_crossings.toml"
 LIMITS = "signoff/pophit.limits.toml"
-CROSSINGS = ("ss_cold", "ff_hot_low_supply", "ss_hot_low_supply", "ss_cold_fast_passives",
-             "ff_hot_slow_passives", "tt_low_vddd")
+# The one sign-off corner that the crossing runs repeat beside the configuration's own corners
+REPEATED_CORNER = "ss_cold"
 PARALLEL_RUNS = 4
 
 # Started first so that the short benches fill the gaps at the end.
@@ -64,6 +64,13 @@ def load_config(path, root=ROOT, seen=None):
     for key in merged:
         merged[key].extend(data.get(key, []))
     return merged
+
+
+def default_crossings(config, limits_config):
+    """The repeated sign-off corner, then every corner that the configuration adds to the limits'."""
+    signoff = {corner["name"] for corner in limits_config["corner"]}
+    return [REPEATED_CORNER] + [corner["name"] for corner in config["corner"]
+                                if corner["name"] not in signoff]
 
 
 def limits_by_figure(specs):
@@ -416,10 +423,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     config = load_config(args.config)
-    limits = limits_by_figure(load_config(args.limits)["spec"])
+    limits_config = load_config(args.limits)
+    limits = limits_by_figure(limits_config["spec"])
     corners = [corner["name"] for corner in config["corner"]]
     known = [bench["name"] for bench in config["bench"]]
-    crossings = args.crossing or list(CROSSINGS)
+    crossings = args.crossing or default_crossings(config, limits_config)
     benches = args.bench or [bench["name"] for bench in config["bench"]
                              if "no_corners" not in bench]
     unknown = [name for name in crossings if name not in corners]
