@@ -107,7 +107,8 @@ hold point. At VTH = 0.17 V the transistors' 50% point is 181, 201 and 163 e-, n
 and 360 e- at every corner. The chain's smallest margin is 16.6 mV for 360 e- and -7.4 mV for 0 e-
 (both ff_hot), measured on NC - NR from the az release to the strobe. At slow transistors, 85 C and
 1.08 V, a crossing of the ranges that no sign-off corner runs, the 360 e- row directly after a
-16400 e- row decides 0, which `signoff/pending` lists. All five planted faults are caught: C_T at ten times its area, the dummy driven in
+16400 e- row decides 0 (`make crossings` on commit b17d4f7, extracted core), which
+`signoff/pending` lists. All five planted faults are caught: C_T at ten times its area, the dummy driven in
 step with the feedback PMOS, the threshold switches' drives overlapping, a C1+ unit wired as C1-
 (layout) and the strobe decoded one cycle late (logic). The drawn core is 55.6 by 76.8 um.
 `signoff/pending` lists everything that is not met, with its reason.

@@ -129,8 +129,10 @@ NC - NR slows the restore's tail; the next row still decides right. The front en
 charge is 33.6 e- rms at ff_hot against 15 (below). The design notes record the attempts at both.
 
 The specification's ranges also meet at slow transistors, 85 C and 1.08 V, which no sign-off
-corner runs. There the gain on NC - NR is 88.1 uV/e- (row charge_gain_slow_hot), and the whole
-channel gives 87.4 to 89.5 uV/e- over the nominal circuit and ten mismatch samples. At that point,
+corner runs. There the gain on NC - NR is 88.1 uV/e- (row charge_gain_slow_hot, in the sign-off run
+above), and the whole channel gives 87.4 to 89.5 uV/e- over the nominal circuit and ten mismatch
+samples (`signoff sim signoff/pophit.toml chain --corner ss_cold --at temp=85 --at ileak=1e-11
+--samples 10` on commit b17d4f7, extracted core). At that point,
 though, a saturated OUT ends the next restore about 6 mV off, and the 360 e- row directly after a
 16400 e- row decides 0 in the nominal circuit and in 9 of the 10 samples (one sample also misses
 the 360 e- row after 1640 e-). This is listed in signoff/pending.

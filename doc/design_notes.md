@@ -482,6 +482,10 @@ threshold step at ss_cold leaves its range.
 
 ## Output clamp at slow transistors and 85 C
 
+Unless another run is named, the figures below come from scratch `signoff sim` runs of the named
+bench, with the schematic front end and the extracted core. The .op sweeps were hand-run decks of
+the bias, preamplifier and clamp schematics outside the project, and are not committed.
+
 **Clamp on at OUT's level.** The output clamp had its gate on VBPC. The VBPC diode, 0.15/3 um at
 0.5 uA, is deep in strong inversion, so its Vsg grows with temperature and reaches about 0.83 V at
 ss and 85 C. At 1.08 V VBPC then sat at 0.25 V, and the clamp carried about 100 nA with 2.5 uS at
