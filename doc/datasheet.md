@@ -76,8 +76,8 @@ Every figure in this table comes from `signoff run signoff/pophit.toml` of 2026-
 b17d4f7, at tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C) and ff_hot (ff, 1.32 V, 85 C), with
 fixed-seed mismatch samples at tt where a row asks for them and at ff_hot for the restore's two
 mismatch rows, and once more at slow transistors, 85 C and 1.08 V with slow passives and 10 pA of
-sensor leakage for the project row charge_gain_slow_hot. "Extracted" means that the bench ran the discriminator core as extracted from its
-layout, with the other blocks as schematics. The model's rows run the real-number model in Icarus
+sensor leakage for the project row charge_gain_slow_hot. "Extracted" means that the bench ran the
+discriminator core as extracted from its layout, with the other blocks as schematics. The model's rows run the real-number model in Icarus
 with figures that the same bench measured on the transistors at that corner. The sequencer's rows
 come from its RTL and from the stock OpenROAD flow. Rows marked as project rows are the project's
 own budgets beside the specification's.
@@ -121,9 +121,8 @@ own budgets beside the specification's.
 | restore_recovery after 16400 e- (project row) | at most 1 mV at ss_cold | 2.17 mV | ss_cold | extracted | unmet, pending |
 
 Every decision of the chain bench, whose charge arrives at 55 ns of the row, within the live
-window, was right at every corner and in every mismatch sample. The
-smallest margin on NC - NR, from the az release to the strobe, is 16.6 mV for 360 e- and -7.4 mV for
-0 e-, both at ff_hot. Two project rows are missed. After a 16400 e- row, OUT ends the restore 2.17 mV
+window, was right at every corner and in every mismatch sample. The smallest margin on NC - NR,
+from the az release to the strobe, is 16.6 mV for 360 e- and -7.4 mV for 0 e-, both at ff_hot. Two project rows are missed. After a 16400 e- row, OUT ends the restore 2.17 mV
 from its quiet-row level at ss_cold, against 1 mV, because the larger C_CL that wins the gain on
 NC - NR slows the restore's tail; the next row still decides right. The front end's noise as a
 charge is 33.6 e- rms at ff_hot against 15 (below). The design notes record the attempts at both.
@@ -132,10 +131,9 @@ The specification's ranges also meet at slow transistors, 85 C and 1.08 V, which
 corner runs. There the gain on NC - NR is 88.1 uV/e- (row charge_gain_slow_hot, in the sign-off run
 above), and the whole channel gives 87.4 to 89.5 uV/e- over the nominal circuit and ten mismatch
 samples (`signoff sim signoff/pophit.toml chain --corner ss_cold --at temp=85 --at ileak=1e-11
---samples 10` on commit b17d4f7, extracted core). At that point,
-though, a saturated OUT ends the next restore about 6 mV off, and the 360 e- row directly after a
-16400 e- row decides 0 in the nominal circuit and in 9 of the 10 samples (one sample also misses
-the 360 e- row after 1640 e-). This is listed in signoff/pending.
+--samples 10` on commit b17d4f7, extracted core). At that point, though, a saturated OUT ends the
+next restore about 6 mV off, and the 360 e- row directly after a 16400 e- row decides 0 in the
+nominal circuit and in 9 of the 10 samples (one sample also misses the 360 e- row after 1640 e-). This is listed in signoff/pending.
 
 ## Noise and threshold
 
