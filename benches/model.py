@@ -604,9 +604,10 @@ V_vdd vdd 0 {{vdd}}
 V_vddd vddd 0 {{vddd}}
 
 * Phases at the sequencer's levels, through a standard cell's output resistance
+* Restore runs from 95 ns of each row to 10 ns of the next.
 V_en en_src 0 {{vddd}}
 V_pre pre_src 0 0
-V_restore restore_src 0 pulse({{vddd}} 0 10n {{t_edge}} {{t_edge}} {{90n - t_edge}} 100n)
+V_restore restore_src 0 pulse({{vddd}} 0 10n {{t_edge}} {{t_edge}} {{85n - t_edge}} 100n)
 V_hold hold_src 0 pulse(0 {{vddd}} 20n {{t_edge}} {{t_edge}} {{80n - t_edge}} 100n)
 V_clamp clamp_src 0 pulse({{vddd}} 0 20n {{t_edge}} {{t_edge}} {{80n - t_edge}} 100n)
 V_az az_src 0 pulse({{vddd}} 0 40n {{t_edge}} {{t_edge}} {{60n - t_edge}} 100n)

@@ -22,12 +22,13 @@ Ven en_s 0 pwl(0 {vdd*awake} {ten} {vdd*awake} {ten+150p} {vdd})
 Venb enb_s 0 pwl(0 {vdd*(1-awake)} {ten} {vdd*(1-awake)} {ten+150p} 0)
 Vpre pre_s 0 pwl(0 {vdd*(1-awake)} {trow} {vdd*(1-awake)} {trow+150p} 0)
 Vpreb preb_s 0 pwl(0 {vdd*awake} {trow} {vdd*awake} {trow+150p} {vdd})
-* feedback gate on VFB until the first row, then restore in k = 0 and VFB in k = 1
-Vwake0 wake0_s 0 pwl(0 {vdd*(1-awake)} {trow} {vdd*(1-awake)} {trow+150p} 0)
+* feedback gate on VFB until the first row, then restore from the second half of k = 9
+* (5 ns before each row) to the end of k = 0, and VFB in k = 1
+Vwake0 wake0_s 0 pwl(0 {vdd*(1-awake)} {trow-5n} {vdd*(1-awake)} {trow-5n+150p} 0)
 Vwake wake_s wake0_s pulse(0 {vdd} {trow+10n} 150p 150p {10n-150p} 100n)
 Ewakeb wakeb_s 0 vdd wake_s 1
-Vrst rst_s 0 pulse(0 {vdd} {trow} 150p 150p {10n-150p} 100n)
-Vrstb rstb_s 0 pulse({vdd} 0 {trow} 150p 150p {10n-150p} 100n)
+Vrst rst_s 0 pulse(0 {vdd} {trow-5n} 150p 150p {15n-150p} 100n)
+Vrstb rstb_s 0 pulse({vdd} 0 {trow-5n} 150p 150p {15n-150p} 100n)
 Vcl cl_s 0 pulse({vdd} 0 {trow+20n} 150p 150p {80n-150p} 100n)
 Vclb clb_s 0 pulse(0 {vdd} {trow+20n} 150p 150p {80n-150p} 100n)
 Vaz az_s 0 pulse({vdd} 0 {trow+40n} 150p 150p {60n-150p} 100n)

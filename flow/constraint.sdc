@@ -27,7 +27,10 @@ set_input_delay -min 0.5 -clock clk [get_ports dec]
 
 # Outputs
 # phases settle within 2 ns of the clock edge, well inside their 10 ns cycle
-set_output_delay -max 8.0 -clock clk [get_ports {bias_en pre restore hold clamp az thr strobe}]
+set_output_delay -max 8.0 -clock clk [get_ports {bias_en pre hold clamp az thr strobe}]
+# Restore also rises at a falling edge, so its budget counts back from the falling edge:
+# 3 ns before it leaves 2 ns after a rising edge, as above, and 7 ns after a falling edge.
+set_output_delay -max 3.0 -clock clk -clock_fall [get_ports restore]
 # HIT and READY reach the periphery's registers within 7 ns
 set_output_delay -max 3.0 -clock clk [get_ports {hit ready}]
 # neither the drivers nor the periphery need hold time

@@ -1,6 +1,8 @@
 // PopHit sequencer. It wakes the channel after power-down and then runs the
 // ten-cycle row of restore, clamp, auto-zero, threshold and strobe, registering
 // the discriminator's decision as HIT and raising READY with the first one.
+// Restore starts on the falling clock edge half a cycle before its row, so it
+// lasts one and a half cycles; every other output changes on rising edges.
 // PD resets every flop at once, and its release is synchronised by two flops,
 // after which bias_en rises and the first row starts 300 cycles later, with
 // pre held until then. PD must be high while the supplies rise.
@@ -85,25 +87,44 @@ module pophit_sequencer (
     // that starts its cycle and never glitches. The feedback gate is on VFB
     // while restore and hold are both low: in power-down, in wake-up and in
     // k = 1, where VFB charges the gate close to OUT before hold ties it there.
+    logic restore_row, restore_early;
+
     always_ff @(posedge gated_clk or posedge pd) begin
         if (pd) begin
-            pre     <= 1'b1;
-            restore <= 1'b0;
-            hold    <= 1'b0;
-            clamp   <= 1'b1;
-            az      <= 1'b1;
-            thr     <= 1'b0;
-            strobe  <= 1'b0;
+            pre         <= 1'b1;
+            restore_row <= 1'b0;
+            hold        <= 1'b0;
+            clamp       <= 1'b1;
+            az          <= 1'b1;
+            thr         <= 1'b0;
+            strobe      <= 1'b0;
         end else begin
-            pre     <= !running_next;
-            restore <= running_next && count_next == 0;
-            hold    <= running_next && count_next >= 2;
-            clamp   <= !running_next || count_next < 2;
-            az      <= !running_next || count_next < 4;
-            thr     <= running_next && count_next >= 5;
-            strobe  <= running_next && count_next == ROW_CYCLES - 1;
+            pre         <= !running_next;
+            restore_row <= running_next && count_next == 0;
+            hold        <= running_next && count_next >= 2;
+            clamp       <= !running_next || count_next < 2;
+            az          <= !running_next || count_next < 4;
+            thr         <= running_next && count_next >= 5;
+            strobe      <= running_next && count_next == ROW_CYCLES - 1;
         end
     end
+
+    // Early restore
+    // The falling edge half a cycle before k = 0 sees the same next state as
+    // the rising edge that starts k = 0, so restore rises in the second half of
+    // k = 9 (or of the last wake-up cycle) and falls with k = 1, when this flop
+    // has already dropped at the falling edge in k = 0. The two overlap, so
+    // their OR has no glitch. The strobe's latch has decided by then, and in
+    // that half cycle the clamp is still open, so a saturated OUT falls back
+    // with NC floating before the clamp puts C_CL on it.
+    always_ff @(negedge gated_clk or posedge pd) begin
+        if (pd)
+            restore_early <= 1'b0;
+        else
+            restore_early <= running_next && count_next == 0;
+    end
+
+    assign restore = restore_row | restore_early;
 
     // Decision register
     // The strobe is high during k = 9 only, so its next edge is k = 0 of the

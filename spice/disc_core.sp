@@ -7,7 +7,7 @@ xs1 VDD VSS INP INN o1p o1n VBN VBP EN_B pophit_stage1
 
 * stage 1 output equalizer, on during restore
 * A saturating hit pulls one output to VSS, and it climbs back too slowly
-* through its bleed for the next row, so the two outputs are shorted in k = 0.
+* through its bleed for the next row, so the two outputs are shorted in restore.
 XMeq o1p EQ o1n VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * C1+ and C1-, about 50 fF each

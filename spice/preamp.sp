@@ -26,8 +26,8 @@ XMin OUT IN VSS VSS sg13_lv_nmos w=0.6u l=1u
 XMclp OUT VBPO VSS VDD sg13_lv_pmos w=8u l=0.3u
 
 * feedback PMOS, in its own N-well on FB
-* Its gate fg is on VSS in restore (k = 0), on VFB in k = 1 and on FB in hold (k = 2
-* to 9). At 0.45/0.3 um it gives about 140 kohm in restore at ss_cold and about 250 pA
+* Its gate fg is on VSS in restore (the second half of k = 9 and k = 0), on VFB in
+* k = 1 and on FB in hold (k = 2 until restore). At 0.45/0.3 um it gives about 140 kohm in restore at ss_cold and about 250 pA
 * at Vsg = 0 at ff_hot. FB is OUT in the channel; the loops testbench opens the loop there.
 XMfb IN fg FB FB sg13_lv_pmos w=0.45u l=0.3u
 
@@ -38,9 +38,10 @@ XMfb IN fg FB FB sg13_lv_pmos w=0.45u l=0.3u
 * them about 0.3 fF of C_f. VFB is the quiet replica of IN's restore level, so they
 * now load C_IN, and the gate-to-well charge still goes to a bias node, not to IN.
 * The width sets its overlap charge, which is the same at every corner, and the
-* length its channel charge, which is nearly gone at ss_cold. 0.21/0.295 um puts
-* the pedestal near -2 mV at ff_hot and +5 mV at ss_cold.
-XMdum IN dg IN VFB sg13_lv_pmos w=0.21u l=0.295u
+* length its channel charge, which is nearly gone at ss_cold. 0.21/0.32 um puts
+* the pedestal near +0.5 mV at ff_hot, +1 mV at ss_cold and -4 mV at tt. A width
+* step of 0.03 um moves it by about 16 mV, a length step of 0.005 um by about 1 mV.
+XMdum IN dg IN VFB sg13_lv_pmos w=0.21u l=0.32u
 
 * feedback gate switches
 * The pull-up runs from FB, so the gate never sits above OUT and nothing over IN

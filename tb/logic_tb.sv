@@ -143,12 +143,23 @@ module logic_tb;
     localparam logic [9:0] POWER_DOWN_OUTPUTS = 10'b01_0011_0000;
     localparam logic [9:0] WAKE_OUTPUTS       = 10'b11_0011_0000;
 
+    // Restore also rises at the falling edge half a cycle before each row,
+    // in k = 9 or in the last wake-up cycle.
+    localparam logic [9:0] RESTORE_OUTPUT = 10'b00_1000_0000;
+
+    logic low_half = 1'b0;
+
     function automatic logic [9:0] expected_outputs();
+        logic [9:0] want;
         case (ref_state)
-            POWERED_DOWN, SYNCHRONISING: return POWER_DOWN_OUTPUTS;
-            WAKING:                      return WAKE_OUTPUTS;
-            default: return {2'b10, row_phases(ref_k), expected_hit, expected_ready};
+            POWERED_DOWN, SYNCHRONISING: want = POWER_DOWN_OUTPUTS;
+            WAKING:                      want = WAKE_OUTPUTS;
+            default: want = {2'b10, row_phases(ref_k), expected_hit, expected_ready};
         endcase
+        if (low_half && ((ref_state == RUNNING && ref_k == ROW_CYCLES - 1)
+                         || (ref_state == WAKING && bias_edges == WAKE_CYCLES - 1)))
+            want = want | RESTORE_OUTPUT;
+        return want;
     endfunction
 
     // Charges of one row
@@ -323,7 +334,15 @@ module logic_tb;
                                      when, seen, want, note));
     endtask
 
-    // Every output, 2 ns after each rising edge of CLK
+    // Every output, 2 ns after each edge of CLK
+    always @(posedge clk) low_half = 1'b0;
+    always @(negedge clk) low_half = 1'b1;
+
+    always @(negedge clk) begin
+        #2;
+        compare("cycle, second half");
+    end
+
     always @(posedge clk) begin
         #2;
         if (early_bias_allowed && ref_state == SYNCHRONISING && bias_en === 1'b1) begin
@@ -341,17 +360,24 @@ module logic_tb;
         if (dec !== 1'b0) report_failure($sformatf("DEC %b at PD rise", dec));
     end
 
-    // An output may change only on a rising edge of CLK or of PD
-    realtime last_clock_edge = -1.0;
-    realtime last_pd_rise = 0.0;
+    // An output may change only on a rising edge of CLK or of PD, except
+    // restore, which may also rise on a falling edge of CLK
+    realtime    last_clock_edge = -1.0;
+    realtime    last_clock_fall = -1.0;
+    realtime    last_pd_rise = 0.0;
+    logic [10:0] last_seen = 'x;
 
     always @(posedge clk) last_clock_edge = $realtime;
+    always @(negedge clk) last_clock_fall = $realtime;
     always @(posedge pd) last_pd_rise = $realtime;
 
     always @(bias_en, pre, restore, hold, clamp, az, thr, strobe, hit, ready, dec) begin
-        if ($realtime > 0.0 && $realtime != last_clock_edge && $realtime != last_pd_rise)
+        if ($realtime > 0.0 && $realtime != last_clock_edge && $realtime != last_pd_rise
+            && !($realtime == last_clock_fall && restore === 1'b1
+                 && ({actual_outputs(), dec} ^ last_seen) === {RESTORE_OUTPUT, 1'b0}))
             report_failure($sformatf("output changed between edges, bias_en pre restore hold clamp az thr strobe hit ready dec = %b",
                                      {actual_outputs(), dec}));
+        last_seen = {actual_outputs(), dec};
     end
 
     // Stimulus

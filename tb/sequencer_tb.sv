@@ -37,6 +37,11 @@ module sequencer_tb;
         return {1'b1, 1'b0, k == 0, k >= 2, k < 2, k < 4, k >= 5, k == 9};
     endfunction
 
+    // After the falling edge, restore is also high in k = 9, ahead of the next row
+    function automatic logic [7:0] second_half_phases(input int k);
+        return {1'b1, 1'b0, k == 0 || k == 9, k >= 2, k < 2, k < 4, k >= 5, k == 9};
+    endfunction
+
     // One row of phases from whatever k the counter holds now
     task automatic expect_row_from_count(input string where);
         int k;
@@ -81,7 +86,9 @@ module sequencer_tb;
         #(bias_time + 2990 + 1 - $time);
         expect_phases("end of wake-up", 8'b11001100);
         expect_outputs("end of wake-up", 1'b0, 1'b0);
-        #10;
+        #5;
+        expect_phases("end of wake-up, second half", 8'b11101100);
+        #5;
         for (int row = 0; row < rows; row++) begin
             dec = (row == 0) ? first_dec : row[0];
             for (k = 0; k < 10; k++) begin
@@ -90,7 +97,9 @@ module sequencer_tb;
                     expect_outputs("first row", 1'b0, 1'b0);
                 else if (k > 0)
                     expect_outputs("row", (row == 1) ? first_dec : !row[0], 1'b1);
-                #10;
+                #5;
+                expect_phases($sformatf("row %0d k %0d, second half", row, k), second_half_phases(k));
+                #5;
             end
         end
 

@@ -200,5 +200,5 @@ def test_default_crossings_of_the_project_configuration():
     config = crossings.load_config(crossings.CONFIG)
     limits_config = crossings.load_config(crossings.LIMITS)
     assert crossings.default_crossings(config, limits_config) == [
-        "ss_cold", "ff_hot_low_supply", "ss_hot_low_supply", "ss_cold_fast_passives",
-        "ff_hot_slow_passives", "tt_low_vddd"]
+        "ss_cold", "ff_hot_low_supply", "ss_hot_low_supply", "ss_hot_nominal_supply",
+        "ss_cold_fast_passives", "ff_hot_slow_passives", "tt_low_vddd"]

@@ -439,8 +439,10 @@ def rtl_samples(folder):
                    in re.findall(r"^cycle (\d+) ([01]{%d})$" % len(OUTPUTS), result.stdout, re.M))
     if len(samples) != len(sample_cycles()):
         raise ValueError(f"the RTL run gave {len(samples)} of {len(sample_cycles())} samples")
-    restore = OUTPUTS.index("restore")
-    first = min((cycle for cycle, bits in samples.items() if bits[restore] == "1"), default=None)
+    # PRE falls on the edge that starts the first row. Restore is no mark of it,
+    # since it rises at the falling edge before that row, ahead of the samples.
+    pre = OUTPUTS.index("pre")
+    first = min((cycle for cycle, bits in samples.items() if bits[pre] == "0"), default=None)
     if first != first_row_cycle():
         raise ValueError(f"the RTL starts its first row at cycle {first}, "
                          f"not {first_row_cycle()} as the stimulus assumes")
