@@ -1,7 +1,7 @@
 // PopHit sequencer. It wakes the channel after power-down and then runs the
 // ten-cycle row of restore, clamp, auto-zero, threshold and strobe, registering
 // the discriminator's decision as HIT and raising READY with the first one.
-// Restore starts on the falling clock edge half a cycle before its row, so it
+// Restore starts at the falling clock edge half a cycle before its row, so it
 // lasts one and a half cycles; every other output changes on rising edges.
 // PD resets every flop at once, and its release is synchronised by two flops,
 // after which bias_en rises and the first row starts 300 cycles later, with
@@ -110,18 +110,20 @@ module pophit_sequencer (
     end
 
     // Early restore
-    // The falling edge half a cycle before k = 0 sees the same next state as
-    // the rising edge that starts k = 0, so restore rises in the second half of
-    // k = 9 (or of the last wake-up cycle) and falls with k = 1, when this flop
-    // has already dropped at the falling edge in k = 0. The two overlap, so
-    // their OR has no glitch. The strobe's latch has decided by then, and in
-    // that half cycle the clamp is still open, so a saturated OUT falls back
-    // with NC floating before the clamp puts C_CL on it.
-    always_ff @(negedge gated_clk or posedge pd) begin
-        if (pd)
-            restore_early <= 1'b0;
-        else
-            restore_early <= running_next && count_next == 0;
+    // A latch, open while the gated clock is low, passes the same next state
+    // that the rising edge starting k = 0 will register, so restore rises at
+    // the falling edge in k = 9 (or in the last wake-up cycle) and falls with
+    // k = 1, after this latch has dropped at the falling edge in k = 0. Its
+    // input only changes just after rising edges, while it is shut, and the
+    // two overlap, so their OR has no glitch. In power-down the clock gate
+    // holds the latch open on the reset state. The strobe's latch has decided
+    // by then, and in that half cycle the clamp is still open, so a saturated
+    // OUT falls back with NC floating before the clamp puts C_CL on it. A
+    // falling-edge flop did the same but made synthesis invert the clock at
+    // every other flop.
+    always_latch begin
+        if (!gated_clk)
+            restore_early = running_next && count_next == 0;
     end
 
     assign restore = restore_row | restore_early;

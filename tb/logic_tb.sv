@@ -371,7 +371,10 @@ module logic_tb;
     always @(negedge clk) last_clock_fall = $realtime;
     always @(posedge pd) last_pd_rise = $realtime;
 
+    // The check waits for the rest of the time step, so that the edge's own
+    // time is recorded before an output that follows it in the same step.
     always @(bias_en, pre, restore, hold, clamp, az, thr, strobe, hit, ready, dec) begin
+        #0;
         if ($realtime > 0.0 && $realtime != last_clock_edge && $realtime != last_pd_rise
             && !($realtime == last_clock_fall && restore === 1'b1
                  && ({actual_outputs(), dec} ^ last_seen) === {RESTORE_OUTPUT, 1'b0}))
