@@ -121,11 +121,11 @@ layout and the other blocks as schematics.
      - high
      - A 360 e- row directly after 1640 e- kept +1.08 mV at NC at ss_cold, because the weak-inversion
        feedback bled a hit off over the following rows. The chain put an empty row between hits.
-     - The feedback PMOS restores IN and OUT in k = 0 of every row (gate on VSS) and holds still
-       from k = 2 (gate on OUT). The chain now runs 360 e- after 1640, 360 and 16400 e-, and 0 e-
+     - The feedback PMOS restores IN and OUT from the falling edge in k = 9 to the end of k = 0
+       of every row (gate on VSS) and holds still from k = 2 (gate on OUT). The chain now runs 360 e- after 1640, 360 and 16400 e-, and 0 e-
        after 1640 e-, with each row's margin from the az release printed.
      - Rows decisions, decisions_typical and decisions_mismatch (bench chain). The worst 360 e-
-       margin on NC - NR is 16.7 mV at ff_hot.
+       margin on NC - NR is 16.1 mV at ff_hot.
    * - DR-13
      - medium
      - With PD low at power-up the flip-flops start anywhere, so READY could be high at once.
@@ -150,11 +150,11 @@ layout and the other blocks as schematics.
      - The feedback PMOS is 0.45/0.3 um, about 140 kohm in restore at ss_cold. An 8 um PMOS,
        its gate on VBPO from a replica of it at OUT's restore level, clamps OUT 0.26 to 0.37 V
        above its operating point, so a saturating hit no longer drives OUT to VDD, and VBPC has
-       600 fF. OUT ends restore 2.17 mV off at ss_cold, against 1 mV, since C_CL grew from 80 to
-       100 fF for the gain on NC - NR (DR-23); it was 1.15 mV before.
-     - Row restore_recovery (bench chain), unmet and pending with its attempts. The 360 e- row
-       after 16400 e-, whose charge arrives at 55 ns within the live window, decides right at
-       every corner.
+       600 fF. The restore starts at the falling edge in k = 9 while the clamp is still open, so
+       OUT falls back with C_CL off its load (DR-34).
+     - Row restore_recovery (bench chain), 0.029 mV at ss_cold. The 360 e- row after 16400 e-,
+       whose charge arrives at 55 ns within the live window, decides right at every corner and at
+       ss, 85 C and 1.08 V (DR-34).
    * - DR-16
      - high
      - A positive restore pedestal raises the feedback current at ff_hot and eats the hit.
@@ -163,8 +163,8 @@ layout and the other blocks as schematics.
        while the loop was still closed. The gate now sits on VFB in k = 1, which charges it near
        OUT from the bias line, before hold ties it to OUT at k = 2. This departs from the plan,
        which tied the gate to OUT from k = 1.
-     - Rows restore_pedestal (at most 10 mV, worst -4.3 mV at tt) and zero_charge_drift (at
-       most 2 mV, worst -1.64 mV at tt), bench frontend, and their twins over 10 samples at
+     - Rows restore_pedestal (at most 10 mV, worst -3.9 mV at tt) and zero_charge_drift (at
+       most 2 mV, worst -1.66 mV at tt), bench frontend, and their twins over 10 samples at
        ff_hot (DR-26).
    * - DR-17
      - medium
@@ -172,21 +172,22 @@ layout and the other blocks as schematics.
        the clamp release.
      - Covered by the pedestal and drift bounds. Stage 1 of the extracted core is slower than the
        schematic's (o1 carries 15 fF of wiring), and its recovery after a saturating hit is
-       helped by an equalizer across its outputs in k = 0.
+       helped by an equalizer across its outputs in restore.
      - Rows restore_pedestal and zero_charge_drift (bench frontend), decisions (bench chain).
    * - DR-18
      - high
      - A 16400 e- hit collapsed OUT to 0.11 V before its own strobe and latched the preamplifier
        low through the next row.
      - With the gate on OUT in hold the feedback current cannot grow, and the restore clears
-       the hit at k = 0. The output clamp stops OUT 0.26 to 0.37 V above its operating point.
+       the hit from the falling edge in k = 9. The output clamp stops OUT 0.26 to 0.37 V above
+       its operating point.
      - Bench chain: the 16400 e- row and the 360 e- row after it decide right at every corner.
    * - DR-19
      - high
      - A reset PMOS with its gate at VDD would couple a supply step into IN.
      - No gate over IN is driven from VDD. The feedback gate moves between VSS, VFB and OUT, and
        the dummy's between OUT and VSS, both through switches on OUT or VSS.
-     - Row supply_step (bench supply), worst 1.09 mV at ss_cold.
+     - Row supply_step (bench supply), worst 0.87 mV at ss_cold.
    * - DR-20
      - medium
      - A gate step from VFB to OUT puts charge on IN every row.
@@ -200,7 +201,7 @@ layout and the other blocks as schematics.
      - C_f measured in hold at tt was 1.18 fF with the dummy in the feedback PMOS's well on OUT.
        The dummy now has its own well on VFB, and C_f is 0.90 fF. The sizing script
        (sizing/size_preamp.py) uses the measured C_f, C_IN and NR's share.
-     - Row charge_gain (bench frontend) on NC - NR, worst 75.1 uV/e- at ff_hot against 60.
+     - Row charge_gain (bench frontend) on NC - NR, worst 75.4 uV/e- at ff_hot against 60.
    * - DR-22
      - medium
      - With a separate reset, the feedback PMOS would no longer hold the operating point.
@@ -208,7 +209,7 @@ layout and the other blocks as schematics.
        wake-up, not only its first 50 cycles, so the first row's restore starts from IN = OUT.
        This departs from the plan, which released PRE after 50 cycles and left the gate on VFB.
      - Row reset_stability (bench loops) covers PRE and the restore state, worst 86.1 deg at
-       tt. Row startup (bench startup), worst 0.928 mV at ff_hot.
+       tt. Row startup (bench startup), worst 0.935 mV at tt.
 
 A third round was held on the restored channel with its core drawn. One reader went through the
 landed netlists, benches and layout script beside a clean-clone sign-off run, two scratch runs of
@@ -233,9 +234,9 @@ from the sign-off run that the README's results give.
      - The frontend bench takes the gain on NC - NR and prints the gain at NC and NR's share
        beside it. The dummy moved to its own well on VFB (C_f from 1.18 to 0.90 fF) and C_CL went
        to 100 fF. Neutralisation and a shorter stage-1 pair were tried and not kept (design notes).
-     - Row charge_gain (bench frontend) on NC - NR, worst 75.1 uV/e- at ff_hot. The chain bench
+     - Row charge_gain (bench frontend) on NC - NR, worst 75.4 uV/e- at ff_hot. The chain bench
        prints its own gain on NC - NR from its 360 e- and empty rows, with the charge its pulse
-       injects (88.2, 93.8 and 68.3 uV/e- at tt, ss_cold and ff_hot, from 352.8 e- injected; at ff_hot its empty row follows a 1640 e- row).
+       injects (87.7, 93.1 and 72.7 uV/e- at tt, ss_cold and ff_hot, from 352.8 e- injected; at ff_hot its empty row follows a 1640 e- row).
    * - DR-24
      - high
      - ss_cold: the model bench's noise deck and the loops bench tied IN to its restore level
@@ -245,7 +246,7 @@ from the sign-off run that the README's results give.
        own. Both benches print OUT in hold against its restore level and fail beyond 5 mV.
      - Rows hold_point_model and hold_point_loops (within 5 mV at every corner, worst 2.59
        mV at ff_hot); rows enc_total, fake_hit and preamp_stability now come from that point.
-       enc_total (at most 15 e- rms) is unmet at every corner, worst 33.6 e- at ff_hot, and
+       enc_total (at most 15 e- rms) is unmet at every corner, worst 32.9 e- at ff_hot, and
        pending with three recorded attempts.
    * - DR-25
      - medium
@@ -264,8 +265,8 @@ from the sign-off run that the README's results give.
        Vsg = 0 current, largest at ff_hot, but mismatch ran only at tt.
      - The project's restore rows have twins with 10 fixed-seed samples at ff_hot, and the dummy
        is sized so that both hold (design notes, dummy size against start-up and mismatch).
-     - Rows restore_pedestal_mismatch (worst 6.17 mV) and zero_charge_drift_mismatch (worst
-       1.13 mV), bench frontend, 10 samples at ff_hot.
+     - Rows restore_pedestal_mismatch (worst 8.64 mV) and zero_charge_drift_mismatch (worst
+       -1.65 mV), bench frontend, 10 samples at ff_hot.
    * - DR-27
      - low
      - A held-out sequence of 12 hits of 360 e- at random arrival times was reported 4 to 5 times.
@@ -330,7 +331,7 @@ architecture was rewritten for them, and each needs its test when its mode is bu
      - Nothing yet beyond the average_current row at tt: the area and current budget table is
        not written.
 
-A crossing of the ranges that no sign-off corner ran found one more fault.
+Crossings of the ranges that no sign-off corner ran found two more faults.
 
 .. list-table::
    :header-rows: 1
@@ -347,3 +348,9 @@ A crossing of the ranges that no sign-off corner ran found one more fault.
        gain falls to 53.9 uV/e-.
      - Clamp gate from a replica at VFB.
      - Row charge_gain_slow_hot; crossing ss_hot_low_supply.
+   * - DR-34
+     - high
+     - ss, 85 C, 1.08 V: 10 ns of restore left OUT 6.4 mV off after saturation; the next 360 e-
+       row decided 0.
+     - Restore from the falling edge in k = 9, clamp still open.
+     - Rows decisions_slow_hot, decisions_slow_hot_mismatch, restore_recovery.

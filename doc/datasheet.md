@@ -4,8 +4,7 @@ PopHit is one pixel channel of a monolithic particle-tracking sensor on IHP SG13
 charge collected on a 4 fF N-well diode into a binary hit once per 100 ns row at a 100 MHz clock,
 and it powers down between beam spills with a defined wake-up. A seed-pixel charge of 360 e- that
 arrives within the row's live window (see Live window) gives a hit at every corner, and zero charge
-never does. In the row directly after a saturating hit it can be missed at slow transistors, 85 C
-and 1.08 V (see Open items).
+never does.
 
 The channel has a common-source preamplifier whose PMOS feedback restores it at the start of every
 row and then holds still, a clamp that performs in-pixel double sampling, a two-stage auto-zeroed
@@ -28,11 +27,13 @@ range. When PD falls, two flip-flops synchronise the release, the bias comes up,
 preamplifier for 300 cycles while the bias and the preamplifier's slow loop settle. Rows then run
 back to back, and READY rises with the first registered decision, 3.12 us after the release.
 
-Each row is ten 10 ns cycles, k = 0 to 9, with edges on CLK rising. The feedback PMOS restores IN
-and OUT in k = 0, so a row never depends on the hits before it. The clamp stores the baseline on
-C_CL, and the two auto-zero steps store the discriminator's offsets. After the az release at 40 ns
-the threshold is applied, the charge of a hit moves NC, and the StrongARM decides at 90 ns. HIT
-carries that decision from the next row's first edge.
+Each row is ten 10 ns cycles, k = 0 to 9. Every phase changes on a rising edge of CLK except
+RESTORE, which rises on the falling edge in k = 9, after the strobe, and falls with k = 1. The
+feedback PMOS restores IN and OUT from then to the end of k = 0, so a row never depends on the hits
+before it, a saturating one included. The clamp stores the baseline on C_CL, and the two auto-zero
+steps store the discriminator's offsets. After the az release at 40 ns the threshold is applied, the
+charge of a hit moves NC, and the StrongARM decides at 90 ns. HIT carries that decision from the
+next row's first edge.
 
 | k | Feedback gate | Clamp | az | thr | Strobe | Event |
 |---|---|---|---|---|---|---|
@@ -41,7 +42,7 @@ carries that decision from the next row's first edge.
 | 2-3 | OUT (hold) | 0 | 1 | 0 | 0 | clamp release, stored by stage 2's auto-zero |
 | 4 | OUT | 0 | 0 | 0 | 0 | az release |
 | 5-8 | OUT | 0 | 0 | 1 | 0 | threshold applied at 50 ns |
-| 9 | OUT | 0 | 0 | 1 | 1 | the StrongARM decides at 90 ns |
+| 9 | OUT, then VSS from 95 ns | 0 | 0 | 1 | 1 | the StrongARM decides at 90 ns, and the next restore starts at 95 ns |
 
 ![Sequencer phases at the end of wake-up and over two rows](row_timing.png)
 
@@ -51,7 +52,7 @@ The timing diagram comes from the RTL in Icarus (tb/row_trace_tb.sv, drawn by
 The threshold is set by the VTH pin. It is coupled onto NC through C_T, so the step at NC is VTH x
 C_T / C_NC, about 72 mV per volt, and the discriminator sees about 62 mV per volt on NC - NR. At VTH
 = 0.17 V, which holds at every corner, the step at NC is 12 mV and the transistors' 50% point lies at
-181, 201 and 163 e- at tt, ss_cold and ff_hot, near the middle of 0 and 360 e- at every corner.
+182, 208 and 166 e- at tt, ss_cold and ff_hot, near the middle of 0 and 360 e- at every corner.
 
 PD is asynchronous. Its rise puts every phase in its power-down state at once, clears HIT and
 READY, and gates CLK off inside the sequencer. A PD pulse of any length starts a full wake-up.
@@ -65,7 +66,7 @@ READY, and gates CLK off inside the sequencer. A PD pulse of any length starts a
 | IN | analog | N-well side of the collection diode |
 | IBIAS | analog input | 1 uA into the pin; the source must be off in power-down, when the pin is parked at VSS |
 | VTH | analog input | Threshold voltage, DC, 0.17 V for every corner; a switched load, see below |
-| CLK | input | 100 MHz clock |
+| CLK | input | 100 MHz clock. RESTORE starts at its falling edge in k = 9, so its high time sets how long after the strobe the restore begins (5 ns at 50% duty) |
 | PD | input | Power-down, active high, asynchronous. It must be high while VDD and VDDD rise, and may fall only once both are in range |
 | HIT | output | Decision of the last row, registered; 0 while READY is low |
 | READY | output | High once the first decision after wake-up is registered |
@@ -73,67 +74,76 @@ READY, and gates CLK off inside the sequencer. A PD pulse of any length starts a
 ## Characteristics
 
 Every figure in this table comes from `signoff run signoff/pophit.toml` of 2026-12-21 on commit
-b17d4f7, at tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C) and ff_hot (ff, 1.32 V, 85 C), with
+9b16467, at tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C) and ff_hot (ff, 1.32 V, 85 C), with
 fixed-seed mismatch samples at tt where a row asks for them and at ff_hot for the restore's two
 mismatch rows, and once more at slow transistors, 85 C and 1.08 V with slow passives and 10 pA of
-sensor leakage for the project row charge_gain_slow_hot. "Extracted" means that the bench ran the
-discriminator core as extracted from its layout, with the other blocks as schematics. The model's rows run the real-number model in Icarus
-with figures that the same bench measured on the transistors at that corner. The sequencer's rows
-come from its RTL and from the stock OpenROAD flow. Rows marked as project rows are the project's
-own budgets beside the specification's.
+sensor leakage for the project rows charge_gain_slow_hot, decisions_slow_hot and
+decisions_slow_hot_mismatch (ten samples). "Extracted" means that the bench ran the discriminator
+core as extracted from its layout, with the other blocks as schematics. The model's rows run the
+real-number model in Icarus with figures that the same bench measured on the transistors at that
+corner. The sequencer's rows come from its RTL and from the stock OpenROAD flow. Rows marked as
+project rows are the project's own budgets beside the specification's.
 
 | Row | Limit | Worst | At | Source | Status |
 |---|---|---|---|---|---|
 | decisions_typical, wrong decisions at tt, first row after wake-up included | 0 | 0 | tt | extracted | met |
 | decisions, wrong decisions at VTH = 0.17 V | 0 | 0 | every corner | extracted | met |
 | decisions_mismatch | 0 | 0 | 10 samples at tt | extracted | met |
-| charge_gain on NC - NR | at least 60 uV/e- | 75.1 uV/e- | ff_hot | extracted | met |
+| charge_gain on NC - NR | at least 60 uV/e- | 75.4 uV/e- | ff_hot | extracted | met |
 | wakeup, PD release to READY | at most 5 us | 3.115 us | every corner | extracted, sequencer in Icarus | met |
 | offset_after_az, sigma | at most 1.5 mV | 0.712 mV | 30 samples at tt | extracted | met |
 | offset_before_az, sigma | reported | 2.92 mV | 30 samples at tt | extracted | reported |
 | noise, discriminator input-referred | at most 0.6 mV rms | 0.374 mV rms | ff_hot | extracted | met |
 | noise_stretch | at most 0.3 mV rms | 0.374 mV rms | ff_hot | extracted | stretch, unmet |
-| supply_step, threshold shift for 20 mV | at most 2 mV | 0.92 mV | ss_cold | extracted | met |
-| average_current on VDD at 100 MHz | at most 24 uA | 22.6 uA | tt | extracted | met |
+| supply_step, threshold shift for 20 mV | at most 2 mV | 0.87 mV | ss_cold | extracted | met |
+| average_current on VDD at 100 MHz | at most 24 uA | 22.5 uA | tt | extracted | met |
 | powerdown_current on VDD | at most 200 nA | 71.2 nA | ff_hot | extracted | met |
 | preamp_stability, phase margin | at least 60 deg | 86.1 deg | tt | schematic, extracted core as load | met |
 | reset_stability, phase margin | at least 45 deg | 86.1 deg | tt | schematic, extracted core as load | met |
 | autozero_stability, phase margin | at least 60 deg | 78.8 deg | ss_cold | schematic, the core's stage-2 loop rebuilt | met |
-| startup, drift over the first row | at most 1 mV | 0.928 mV | ff_hot | extracted | met |
-| model_agreement, model's 50% threshold against the transistors' | at most 10 % | 7.57 % | ss_cold | model and extracted | met |
-| fake_hit, per row at VTH = 0.17 V | at most 1e-6 | 2.2e-6 | ff_hot | model | stretch, unmet |
+| startup, drift over the first row | at most 1 mV | 0.935 mV | tt | extracted | met |
+| model_agreement, model's 50% threshold against the transistors' | at most 10 % | 6.32 % | ss_cold | model and extracted | met |
+| fake_hit, per row at VTH = 0.17 V | at most 1e-6 | 8.6e-7 | ff_hot | model | stretch, met |
 | logic_bench, failures of the sequencer's self-checking bench | 0 | 0 | | RTL with the model | met |
 | logic_reset, unknown outputs after a power-up with PD high | 0 | 0 | | RTL with the model | met |
-| flow_setup, worst of slow and fast with 5% derate | at least 0 ns | 0.676 ns | slow | routed sequencer | met |
+| flow_setup, worst of slow and fast with 5% derate | at least 0 ns | 0.700 ns | slow | routed sequencer | met |
 | flow_hold, worst of slow and fast with 5% derate | at least 0 ns | 0.145 ns | fast | routed sequencer | met |
 | flow_drc, routing and DRC violations | 0 | 0 | | routed sequencer | met |
-| restore_pedestal (project row) | within 10 mV | -4.14 mV | tt | extracted | met |
-| restore_pedestal_mismatch (project row) | within 10 mV | 6.17 mV | 10 samples at ff_hot | extracted | met |
+| restore_pedestal (project row) | within 10 mV | -3.93 mV | tt | extracted | met |
+| restore_pedestal_mismatch (project row) | within 10 mV | 8.64 mV | 10 samples at ff_hot | extracted | met |
 | zero_charge_drift (project row) | within 2 mV | -1.66 mV | tt | extracted | met |
-| zero_charge_drift_mismatch (project row) | within 2 mV | 1.13 mV | 10 samples at ff_hot | extracted | met |
-| charge_gain_slow_hot on NC - NR (project row) | at least 60 uV/e- | 88.1 uV/e- | ss, 85 C, 1.08 V | extracted | met |
-| threshold_step at NC (project row) | 10 to 16 mV | 11.8 mV | ff_hot | extracted | met |
+| zero_charge_drift_mismatch (project row) | within 2 mV | -1.65 mV | 10 samples at ff_hot | extracted | met |
+| charge_gain_slow_hot on NC - NR (project row) | at least 60 uV/e- | 87.9 uV/e- | ss, 85 C, 1.08 V | extracted | met |
+| decisions_slow_hot, wrong decisions (project row) | 0 | 0 | ss, 85 C, 1.08 V | extracted | met |
+| decisions_slow_hot_mismatch (project row) | 0 | 0 | 10 samples at ss, 85 C, 1.08 V | extracted | met |
+| threshold_step at NC (project row) | 10 to 16 mV | 11.6 mV | ff_hot | extracted | met |
 | vth_charge, charge from VTH against NT's own (project row) | at most 1.1 | 0.95 | ss_cold | extracted | met |
-| threshold_switch_gap, break before make (project row) | at least 0 ps | 35.2 ps | ff_hot | extracted | met |
+| threshold_switch_gap, break before make (project row) | at least 0 ps | 35.1 ps | ff_hot | extracted | met |
 | hold_point_model, OUT in hold against restore (project row) | within 5 mV | 2.59 mV | ff_hot | extracted | met |
 | hold_point_loops, OUT in hold against restore (project row) | within 5 mV | 2.59 mV | ff_hot | schematic, extracted core as load | met |
-| enc_total on NC - NR (project row) | at most 15 e- rms | 33.6 e- rms | ff_hot | extracted | unmet, pending |
-| restore_recovery after 16400 e- (project row) | at most 1 mV at ss_cold | 2.17 mV | ss_cold | extracted | unmet, pending |
+| enc_total on NC - NR (project row) | at most 15 e- rms | 32.9 e- rms | ff_hot | extracted | unmet, pending |
+| restore_recovery after 16400 e- (project row) | at most 1 mV at ss_cold | 0.029 mV | ss_cold | extracted | met |
 
-Every decision of the chain bench, whose charge arrives at 55 ns of the row, within the live
-window, was right at every corner and in every mismatch sample. The smallest margin on NC - NR,
-from the az release to the strobe, is 16.6 mV for 360 e- and -7.4 mV for 0 e-, both at ff_hot. Two project rows are missed. After a 16400 e- row, OUT ends the restore 2.17 mV
-from its quiet-row level at ss_cold, against 1 mV, because the larger C_CL that wins the gain on
-NC - NR slows the restore's tail; the next row still decides right. The front end's noise as a
-charge is 33.6 e- rms at ff_hot against 15 (below). The design notes record the attempts at both.
+Every decision of the chain bench, whose charge arrives at 55 ns of the row, within the live window,
+was right at every corner and in every mismatch sample. The smallest margin on NC - NR, from the az
+release to the strobe, is 16.1 mV for 360 e- and -9.5 mV for 0 e-, both at ff_hot. After a 16400 e-
+row, OUT ends the restore within 0.03, 0.24 and 0.43 mV of its quiet-row level at ss_cold, tt and
+ff_hot. One project row is missed: the front end's noise as a charge is 32.9 e- rms at ff_hot
+against 15 (below). The design notes record the attempts.
 
-The specification's ranges also meet at slow transistors, 85 C and 1.08 V, which no sign-off
-corner runs. There the gain on NC - NR is 88.1 uV/e- (row charge_gain_slow_hot, in the sign-off run
-above), and the whole channel gives 87.4 to 89.5 uV/e- over the nominal circuit and ten mismatch
-samples (`signoff sim signoff/pophit.toml chain --corner ss_cold --at temp=85 --at ileak=1e-11
---samples 10` on commit b17d4f7, extracted core). At that point, though, a saturated OUT ends the
-next restore about 6 mV off, and the 360 e- row directly after a 16400 e- row decides 0 in the
-nominal circuit and in 9 of the 10 samples (one sample also misses the 360 e- row after 1640 e-). This is listed in signoff/pending.
+The specification's ranges also meet at slow transistors, 85 C and 1.08 V, which no sign-off corner
+runs, and where the restore is slowest against the highest saturated OUT. Three project rows hold
+that point in the sign-off run above, with slow passives and 10 pA of sensor leakage: the gain on
+NC - NR is 87.9 uV/e- (charge_gain_slow_hot), and the chain decides every row right in the nominal
+circuit and in ten mismatch samples (decisions_slow_hot and decisions_slow_hot_mismatch), the 360
+e- rows directly after 16400 e- and after 1640 e- included. There the smallest 360 e- margin is
+18.3 mV, OUT ends the restore after 16400 e- within 0.21 mV of its quiet-row level, and the whole
+channel's gain is 85.9 to 87.4 uV/e-. Runs of the chain outside the sign-off, each with the nominal
+circuit and ten mismatch samples (`signoff sim signoff/pophit.toml chain --samples 10` with the
+corner and `--at` settings of each point, commit c02940e), at ss with 85 C and 1.2 or 1.32 V, at tt
+and ff with 85 C and 1.08 V, and at ss and ff with -20 C and 1.32 V, also decide every row right.
+Their smallest 360 e- margin is 15.9 mV and their largest 0 e- margin -7.2 mV, both at ff, 85 C and
+1.08 V.
 
 ## Noise and threshold
 
@@ -147,30 +157,30 @@ estimates. The noise charge (enc_total) is the total divided by the charge gain 
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Charge gain on NC - NR (uV/e-) | 89.3 | 95.0 | 75.1 |
-| Charge gain at NC alone (uV/e-) | 102.0 | 107.9 | 86.3 |
-| Share of NC's step that NR follows | 12.4% | 11.9% | 13.0% |
-| Threshold step on NC - NR for 0.17 V (mV) | 10.6 | 10.6 | 10.1 |
-| Model offset on NC - NR: drift and trip (mV) | -4.98 | -7.04 | -1.44 |
+| Charge gain on NC - NR (uV/e-) | 89.2 | 94.8 | 75.4 |
+| Charge gain at NC alone (uV/e-) | 101.8 | 107.8 | 86.6 |
+| Share of NC's step that NR follows | 12.4% | 12.1% | 13.0% |
+| Threshold step on NC - NR for 0.17 V (mV) | 10.6 | 10.6 | 10.0 |
+| Model offset on NC - NR: drift and trip (mV) | -5.00 | -7.78 | -1.87 |
 | Front end over the window (mV rms) | 1.59 | 1.46 | 2.11 |
 | Discriminator with sampled kT/C (mV rms) | 0.31 | 0.26 | 0.37 |
-| Restore residue (mV rms) | 0.26 | 0.17 | 1.33 |
-| Total on NC - NR (mV rms) | 1.64 | 1.49 | 2.53 |
-| Front end's ENC (e- rms) | 17.8 | 15.3 | 28.1 |
-| enc_total, all parts (e- rms) | 18.3 | 15.7 | 33.6 |
-| 50% threshold, transistors (e-) | 181.1 | 201.5 | 162.8 |
-| 50% threshold, model (e-) | 175.8 | 186.2 | 156.3 |
-| Model against transistors | -2.9% | -7.6% | -4.0% |
-| Fake hits per row at 0.17 V | 8.4e-22 | 1.3e-32 | 2.2e-6 |
+| Restore residue (mV rms) | 0.26 | 0.16 | 1.23 |
+| Total on NC - NR (mV rms) | 1.64 | 1.49 | 2.48 |
+| Front end's ENC (e- rms) | 17.8 | 15.4 | 28.0 |
+| enc_total, all parts (e- rms) | 18.4 | 15.7 | 32.9 |
+| 50% threshold, transistors (e-) | 181.8 | 207.8 | 165.6 |
+| 50% threshold, model (e-) | 176.5 | 194.6 | 159.1 |
+| Model against transistors | -2.9% | -6.3% | -3.9% |
+| Fake hits per row at 0.17 V | 7.8e-22 | 3.0e-35 | 8.6e-7 |
 
 These figures come from the model bench and the frontend bench in the sign-off run of the table
 above. `make enc` records the front end's ENC alone in records/enc.toml. enc_total misses its
-project limit of 15 e- rms at every corner, and at ff_hot it leaves the fake-hit figure just above
+project limit of 15 e- rms at every corner. At ff_hot the fake-hit figure, 8.6e-7, lies just below
 its stretch limit of 1e-6. The earlier ss_cold figures (9 e- and 3e-87 fake hits) came from a hold
 point on the output clamp and were not the circuit's.
 
 `make noise-breakdown` splits the front end's part by device group (records/noise_breakdown.toml,
-commit b17d4f7). Each device's .noise spectrum is weighted by the double sampling, and the groups
+commit 9b16467). Each device's .noise spectrum is weighted by the double sampling, and the groups
 add in power to the total.
 
 | Group, mV rms on NC - NR | tt | ss_cold | ff_hot |
@@ -193,9 +203,9 @@ input area for the load and the input device.
 ### VTH source
 
 VTH is a switched load. At the k = 0 edge each channel's NT node rises from VSS to VTH and draws
-1.62 to 2.02 fC from the pin (frontend bench, vth_charge_fc at ff_hot and ss_cold). That is 0.88
+1.66 to 2.04 fC from the pin (frontend bench, vth_charge_fc at ff_hot and ss_cold). That is 0.90
 to 0.95 times what NT's own capacitance of 10.8 to 12.6 fF takes for its swing (row vth_charge,
-at most 1.1). The threshold switches break before they make, by 35 to 198 ps, so no crowbar charge
+at most 1.1). The threshold switches break before they make, by 35 to 197 ps, so no crowbar charge
 adds to it. A column of 512 channels draws about 0.8 to 1.0 pC at that edge
 into about 6.4 pF of NT nodes, and the threshold is NT's level when the az release opens the
 window 40 ns later. To settle within 1% of 0.17 V by then, a hand calculation from these figures
@@ -220,21 +230,22 @@ two lower thresholds. The plots come from the same sign-off run and are drawn by
 
 A hit counts fully only if its charge arrives within the live window of the row. `make
 arrival-sweep` moves a 360 e- hit, collected over 5 ns, across one row in 2.5 ns steps
-(records/arrival_sweep.toml, commit b17d4f7, schematic blocks with the extracted core).
+(records/arrival_sweep.toml, commit 9b16467, schematic blocks with the extracted core).
 
 | Corner | 360 e- decided for arrivals | Live window | 90% of the signal on NC - NR for arrivals |
 |---|---|---|---|
-| tt | 20 to 67.5 ns | 47.5 ns | 37.5 to 69.3 ns |
-| ss_cold | 17.5 to 65 ns | 47.5 ns | 37.7 to 70.3 ns |
-| ff_hot | 25 to 72.5 ns | 47.5 ns | 39.9 to 72.9 ns |
+| tt | 20 to 70 ns | 50 ns | 37.5 to 69.1 ns |
+| ss_cold | 17.5 to 65 ns | 47.5 ns | 37.7 to 70.1 ns |
+| ff_hot | 25 to 72.5 ns | 47.5 ns | 39.5 to 72.6 ns |
 
 Arrival times count from the start of the row (restore at 0 ns, az release at 40 ns, strobe at
 90 ns) to the start of the 5 ns pulse. A hit of 360 e- needs only a little more than half of its
 signal to pass the threshold, so its window is wider than the span where the signal arrives whole.
 
-A lone channel therefore reports only about 48% of 360 e- hits that arrive at random times in a
-spill, at every corner. The rest of each row is dead time, because every row restores the
-preamplifier at k = 0 and stores the baseline and the offsets until the az release, so a hit that
+A lone channel therefore reports only about 48 to 50% of 360 e- hits that arrive at random times in
+a spill, at every corner. The rest of each row is dead time, because every row restores the
+preamplifier from the falling edge in k = 9 to the end of k = 0 and stores the baseline and the
+offsets until the az release, so a hit that
 arrives then is lost, in a column too. The window opens before the az release, because stage 1 is
 still settling from a hit late in the auto-zero when stage 2's auto-zero opens, and it closes about
 20 ns before the strobe, where the stages have not followed the hit yet. The model counts all charge
@@ -242,9 +253,9 @@ from the az release to the strobe, so it describes a hit that arrives in the mid
 
 ## Sequencer
 
-The sequencer (rtl/sequencer.sv) goes through the stock OpenROAD flow on sg13g2_stdcell with
-`make flow`, at 100 MHz. It has 122 cells, 21 of them flip-flops, on a core of 4257 um2. The
-routed design is timed with OpenSTA at the slow (1.08 V, 125 C) and the fast (1.32 V, -40 C)
+The sequencer (rtl/sequencer.sv) goes through the stock OpenROAD flow on sg13g2_stdcell with `make
+flow`, at 100 MHz. It has 120 cells, 21 of them flip-flops and one a latch, on a core of 4226 um2.
+The routed design is timed with OpenSTA at the slow (1.08 V, 125 C) and the fast (1.32 V, -40 C)
 Liberty corner, one at a time, each with a 5% derate and its extracted wires scaled by 11% up at
 slow and down at fast. The detailed router and the kit's KLayout DRC deck find no violation.
 
@@ -252,11 +263,13 @@ The slacks below come from the flow bench of the same CI run.
 
 | Figure | Slow | Fast |
 |---|---|---|
-| Setup slack (ns) | 0.676 | 1.347 |
-| Hold slack (ns) | 0.231 | 0.145 |
+| Setup slack (ns) | 0.700 | 1.360 |
+| Hold slack (ns) | 0.206 | 0.145 |
 
 The setup slack is small because the constraints ask every phase output to settle within 2 ns of
-its clock edge, which keeps the phases in step at the channel's drivers.
+its clock edge, which keeps the phases in step at the channel's drivers. RESTORE rises at a
+falling edge, from the latch that is open while the gated clock is low, so its budget counts back
+from the falling edge.
 
 The current rows of the table are the channel's VDD pin. The sequencer runs from VDDD, and a
 column would share it as it shares the bias. Its current comes from a transistor-level run of the
@@ -265,12 +278,12 @@ cycle against the RTL (`make sequencer-current`, records/sequencer_current.toml)
 
 | VDDD current | tt (1.2 V, 27 C) | ff_hot (1.32 V, 85 C) |
 |---|---|---|
-| Rows at 100 MHz | 79.6 uA | 98.0 uA |
-| Wake-up, PD released to the first row | 74.5 uA | 91.8 uA |
-| Power-down with CLK running | 0.57 uA | 1.66 uA |
+| Rows at 100 MHz | 84.2 uA | 99.5 uA |
+| Wake-up, PD released to the first row | 76.4 uA | 90.8 uA |
+| Power-down with CLK running | 0.56 uA | 1.65 uA |
 
-The sequencer draws about 3.6 times the channel's own 22.3 uA, mostly in its clock tree and 21
-flip-flops. In power-down the clock gate's input stage still toggles with CLK. A column must budget
+The sequencer draws about 3.7 times the channel's own 22.5 uA, mostly in its clock tree, 21
+flip-flops and the latch. In power-down the clock gate's input stage still toggles with CLK. A column must budget
 both on VDDD.
 
 ## Layout
@@ -301,14 +314,8 @@ which the sequencer's logic bench reads.
 
 signoff/pending lists what is not met, with its reason:
 
-- restore_recovery, 2.17 mV at ss_cold against 1 mV, as above.
-- enc_total, 18.3, 15.7 and 33.6 e- rms at tt, ss_cold and ff_hot against 15, as above.
+- enc_total, 18.4, 15.7 and 32.9 e- rms at tt, ss_cold and ff_hot against 15, as above.
 - noise_stretch, 0.374 mV rms at ff_hot against the stretch limit of 0.3 mV. The design notes record
   seven attempts on stage 1, with and without neutralisation of NR's coupling to its tail.
-- fake_hit, 2.2e-6 per row at ff_hot against the stretch limit of 1e-6, which follows from
-  enc_total there.
-- The start-up drift at ff, 85 C and 1.08 V, a crossing beyond the three sign-off corners, is 1.048
-  mV against the 1 mV of the startup row (`make crossings`, doc/crossings.md).
-- At slow transistors, 85 C and 1.08 V, another such crossing, a 360 e- hit in the row directly
-  after a saturating hit is missed, as above. The restore there leaves OUT about 6 mV off after a
-  saturated row, and a mend needs a faster restore at that point.
+
+The crossing runs (`make crossings`, doc/crossings.md) meet every row that holds at their points.

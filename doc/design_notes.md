@@ -274,6 +274,13 @@ the supply step moves the threshold by 1.02 mV. Two figures miss. The chain's 36
 16400 e- decides 0 at ss_hot_low_supply, and the start-up drift at ff_hot_low_supply is 1.048 mV
 against 1 mV. Both are listed in signoff/pending.
 
+The crossing ss_hot_nominal_supply (slow transistors, 85 C, 1.2 V, slow passives, 10 pA) joined the
+runs with the rows decisions_slow_hot and decisions_slow_hot_mismatch. With the restore from the
+falling edge in k = 9 and the dummy at 0.21/0.32 um (commit c02940e, see "Restore from the falling
+edge before each row"), every figure meets the rows that hold at its crossing: the chain decides
+every row right at all six crossings, the gain on NC - NR there is 75.1 to 89.9 uV/e-, and the
+start-up drift at ff_hot_low_supply is 0.32 mV. Neither listing is left in signoff/pending.
+
 ## Drawn core
 
 The discriminator core is drawn by layout/disc_core.py from the kit's PCells. Failures met:
@@ -554,9 +561,89 @@ higher (chain bench at that point, extracted core):
 | 1.9 nA (4 um) | 0.80 V | 4.91 | decided 1 | 5 of 10 |
 | 2.8 nA (4 um) | 0.79 V | 4.70 | decided 1 | 5 of 10 |
 
-None holds every sample, and each step costs the clamp's off state, so the kept clamp stays off and
-the row is listed in signoff/pending. A mend needs a restore that settles faster at slow
-transistors, 85 C and 1.08 V, or a stage 1 that takes a larger offset at the az release.
+None holds every sample, and each step costs the clamp's off state, so the kept clamp stays off.
+The row was listed in signoff/pending until the restore's start moved (next section).
+
+## Restore from the falling edge before each row
+
+Figures in this section come from scratch runs of the named bench (schematic blocks, extracted
+core) unless a sign-off run is named. "Extra move" is how much more NC - NR moves between the
+clamp release and the az release in the 360 e- row after 16400 e- than in a 360 e- row after a
+quiet row, read from the chain bench's waveforms.
+
+**The 360 e- row after a saturating row, missed at slow transistors and 85 C.** The project rows
+decisions_slow_hot and decisions_slow_hot_mismatch (chain bench at ss_cold with 85 C and 10 pA)
+read 1 wrong decision in the nominal run and in 9 of 10 samples, and sample 8 also missed the 360
+e- row after 1640 e-. The crossing at 1.2 V missed the same row. The 10 ns restore in k = 0 left
+OUT 6.4 mV and IN about 4 mV above their quiet-row levels. In hold OUT then settled 36 mV lower
+towards the level that IN's stored charge sets, so NC - NR moved 18 mV more than after a quiet
+row before the az release, and stage 1, with its 13 ns time constant, was still following it when
+stage 2's auto-zero opened.
+
+**Why the restore is slow there.** With its gate on VSS the feedback PMOS has only OUT's level,
+about 0.52 V, as Vsg, so at ss it conducts weakly, and the restore loop of the input device and
+that PMOS, with C_CL on OUT while NC is clamped, ends with a tail whose time constant grows to 3.6
+to 4 ns at ss (-20 and 85 C), against 2 ns at tt and ff_hot. A saturated OUT starts 0.33 V away at
+85 C, against 0.28 V at -20 C, so the residue at the end of k = 0 is largest at slow transistors
+and 85 C.
+
+| Attempt at ss, 85 C, 1.08 V | Extra move | 360 e- after 16400 e- | Cost |
+|---|---|---|---|
+| none (10 ns restore in k = 0) | -18.0 mV | decided 0 | |
+| preamplifier load at 6 uA | -14.4 mV | decided 1 | 1 uA more; not enough for the samples |
+| C_CL 80 fF | -12.6 mV | decided 0 | gain on NC - NR down, margins down 3 mV |
+| restore through k = 0 and k = 1, VFB in k = 2, hold and clamp release at k = 3 | -1.7 mV | decided 1 | 10 ns instead of 20 from the clamp release to the az release; every quiet row's margins moved by 2 mV |
+| restore to the middle of k = 1, VFB for 5 ns | -6.9 mV | decided 1 | quiet rows' pedestal moved by about -5 mV |
+| restore from the middle of k = 9 to the end of k = 0 (kept) | +0.6 mV | decided 1 | a falling-edge flop in the sequencer |
+
+The kept version starts the restore at the falling clock edge in k = 9, after the strobe's
+latch has decided, and leaves k = 1 and everything after it as it was. In that half cycle the
+clamp is still open, so OUT falls back with NC floating and C_CL off its load, and the restore is
+nearly done when the clamp puts C_CL back at k = 0. Its extra move was +0.1 to +1.0 mV at tt,
+ss_cold, ff_hot, ss at 85 C and 1.2 V, and ff at 85 C and 1.08 V, and OUT ended the restore after
+16400 e- within 0.5 mV of its quiet-row level at each of them, with the dummy still at 0.295 um.
+
+**Early restore in the sequencer.** A falling-edge flop first raised RESTORE early. Synthesis then
+gated the clock with a NAND and put an inverter in front of each of the 21 rising-edge flops, and
+the routed sequencer drew 99.2 and 122.8 uA on VDDD in rows at tt and ff_hot, against 79.6 and 98.0
+uA before (`make sequencer-current` in scratch copies). A latch with its own reset from PD mapped to
+a high-enable latch behind a clock inverter and drew 90.6 and 108.5 uA. A latch without a reset,
+open while the gated clock is low, which holds it open on the reset state in power-down, maps to one
+low-enable latch on the clock tree, and is kept: 84.2 and 99.5 uA (records/sequencer_current.toml,
+commit 9b16467).
+
+**Pedestal and first-row drift after the longer restore.** A quiet row's restore now also ends
+nearer its level, so the net pedestal in hold, which the old restore's residue had partly offset,
+moved by -3.9, -5.5 and -3.0 mV at tt, ss_cold and ff_hot (from -4.14, 3.50 and -1.69 mV), and the
+first row's drift at ff_hot grew from 0.93 to 1.19 mV. The dummy on IN was lengthened to trim the
+pedestal back (frontend and startup benches at the three corners, startup also at ff, 85 C and 1.08
+V):
+
+| Dummy (um) | Pedestal tt / ss_cold / ff_hot (mV) | Drift tt / ss_cold / ff_hot (mV) | First row tt / ss_cold / ff_hot / ff at 1.08 V (mV) |
+|---|---|---|---|
+| 0.21/0.295 | -7.99 / -2.02 / -4.70 | -1.85 / -1.83 / 0.64 | -1.06 / -0.99 / 1.19 / |
+| 0.21/0.31 | -5.56 / -0.18 / -1.53 | -1.74 / -1.73 / -0.05 | -0.99 / -0.94 / 0.55 / |
+| 0.21/0.315 | -4.75 / 0.43 / -0.53 | -1.70 / -1.69 / -0.30 | -0.96 / -0.92 / 0.35 / 0.51 |
+| 0.21/0.32 (kept) | -3.93 / 1.05 / 0.52 | -1.66 / -1.66 / -0.49 | -0.94 / -0.90 / 0.16 / 0.32 |
+| 0.21/0.325 | -3.11 / 1.67 / 1.59 | -1.62 / -1.62 / -0.68 | -0.91 / -0.88 / -0.03 / 0.14 |
+| 0.24/0.295 | 8.47 / 14.30 / 10.41 | -1.02 / -0.92 / -2.12 | -0.47 / -0.43 / -1.36 / |
+| 0.27/0.295 | 24.76 / 30.35 / 25.72 | -0.12 / -0.07 / -3.63 | 0.23 / 0.21 / -2.80 / |
+
+Over the ten fixed-seed samples at ff_hot, 0.32 um gives a pedestal of -3.12 to 8.64 mV and a
+drift of -1.65 to 0.21 mV, and 0.325 um 9.72 mV and -1.82 mV at worst, so 0.32 um is kept. Its
+first-row drift at tt, -0.94 mV, is now the worst of the three corners, against 0.93 mV at
+ff_hot and -0.93 mV at tt before.
+
+Scratch runs of the chain with the nominal circuit and ten mismatch samples at six more points
+(ss with 85 C and 1.2 or 1.32 V, tt and ff with 85 C and 1.08 V, ss and ff with -20 C and 1.32 V,
+commit c02940e) decided every row right, with the smallest 360 e- margin 15.9 mV and the largest 0
+e- margin -7.2 mV, both at ff, 85 C and 1.08 V.
+
+The sign-off run of commit c02940e met every row but enc_total (32.9 e- rms at ff_hot), with 0
+wrong decisions at ss, 85 C and 1.08 V in the nominal run and all ten samples, the smallest 360 e-
+margin there 18.3 mV (sample 8), and restore_recovery at 0.029 mV against 1 mV at ss_cold (2.17 mV
+before). The fake-hit stretch row came to 8.6e-7 at ff_hot, since the model's offset there moved
+from -1.44 to -1.87 mV and its total noise from 2.53 to 2.48 mV rms.
 
 ## CI time
 

@@ -7,9 +7,9 @@ A row's registered HIT is read in the middle of the next row and compared with t
 
 | Corner | Rows | Wrong decisions | Smallest hit margin (mV) | Largest miss margin (mV) |
 |---|---|---|---|---|
-| tt (tt, 1.2 V, VDDD 1.2 V, 27 C) | 200 | 0 | 19.4 (row 72, 360 e- after 360 e-) | -11.4 (row 110, 0 e- after 16400 e-) |
-| ss_cold (ss, 1.08 V, VDDD 1.08 V, -20 C) | 200 | 0 | 21.2 (row 101, 360 e- after 360 e-) | -11.5 (row 110, 0 e- after 16400 e-) |
-| ff_hot (ff, 1.32 V, VDDD 1.32 V, 85 C) | 200 | 0 | 16.5 (row 194, 360 e- after 0 e-) | -5.73 (row 12, 0 e- after 16400 e-) |
+| tt (tt, 1.2 V, VDDD 1.2 V, 27 C) | 200 | 0 | 19.5 (row 72, 360 e- after 360 e-) | -11.1 (row 110, 0 e- after 16400 e-) |
+| ss_cold (ss, 1.08 V, VDDD 1.08 V, -20 C) | 200 | 0 | 21.2 (row 72, 360 e- after 360 e-) | -11.3 (row 110, 0 e- after 16400 e-) |
+| ff_hot (ff, 1.32 V, VDDD 1.32 V, 85 C) | 200 | 0 | 16 (row 72, 360 e- after 360 e-) | -9.23 (row 110, 0 e- after 16400 e-) |
 
 ## Wrong decisions and failed runs
 
@@ -17,6 +17,6 @@ None. Every run finished, and every row got the expected decision.
 
 ## Source
 
-Made by `make record-rows` on 2026-12-21 from commit b17d4f7. Each corner is `signoff sim records/pophit_records.toml rows --corner CORNER --samples 0 -j 1 --out build/records/CORNER`, at most 3 at once.
+Made by `make record-rows` on 2026-12-21 from commit c02940e. Each corner is `signoff sim records/pophit_records.toml rows --corner CORNER --samples 0 -j 1 --out build/records/CORNER`, at most 3 at once.
 
 The runs use the schematics of pophit_bias, pophit_preamp, pophit_clamp, pophit_latch, pophit_drivers with the extracted layout of pophit_disc_core. They are a design check on the nominal circuit, without mismatch, and not a sign-off.
