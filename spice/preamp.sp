@@ -27,8 +27,9 @@ XMclp OUT VBPO VSS VDD sg13_lv_pmos w=8u l=0.3u
 
 * feedback PMOS, in its own N-well on FB
 * Its gate fg is on VSS in restore (the second half of k = 9 and k = 0), on VFB in
-* k = 1 and on FB in hold (k = 2 until restore). At 0.45/0.3 um it gives about 140 kohm in restore at ss_cold and about 250 pA
-* at Vsg = 0 at ff_hot. FB is OUT in the channel; the loops testbench opens the loop there.
+* k = 1 and on FB in hold (k = 2 until restore). At 0.45/0.3 um it gives about
+* 140 kohm in restore at ss_cold and about 250 pA at Vsg = 0 at ff_hot. FB is OUT
+* in the channel; the loops testbench opens the loop there.
 XMfb IN fg FB FB sg13_lv_pmos w=0.45u l=0.3u
 
 * dummy on IN, in its own small well on VFB
