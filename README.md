@@ -118,34 +118,36 @@ times its area, the dummy driven in step with the feedback PMOS, the threshold s
 overlapping, a C1+ unit wired as C1- (layout) and the strobe decoded one cycle late (logic). The
 drawn core is 55.6 by 76.8 um. `signoff/pending` lists everything that is not met, with its reason.
 
-CI on a clean clone of commit 0e8dbdb with an empty HOME (`.ci/run`, set-up, build, tests and both
-sign-off runs) took 8 min 11 s of wall time and 53.1 CPU minutes (3189 s of user and system time)
-on 8 cores, as `/usr/bin/time` measured it, within the budget of 90 CPU minutes. It ended with SIGNOFF
-OPEN for pophit and SIGNOFF PASS for pophit_core, with every figure equal to the table above. Earlier
-runs of the same benches took up to 79 CPU minutes and varied by up to 37% in time between days, so
-the margin is smaller than it looks. Each ngspice run is one thread on a core of its own, so the
-time of a run, taken from the stamps of its log files by `tools/bench_times.py`, stands for its CPU
-time. In that run:
+CI on a clean clone of commit d0deec6 with an empty HOME (`.ci/run`, set-up, build, tests and both
+sign-off runs) took 6 min 7 s of wall time and 42.1 CPU minutes (2525 s of user and system time) on
+8 cores, as `/usr/bin/time` measured it, within the budget of 90 CPU minutes. It ended with SIGNOFF
+OPEN for pophit and SIGNOFF PASS for pophit_core, with every figure equal to the table above. The
+chain bench now also runs at slow transistors, 85 C and 1.08 V with ten samples. Earlier runs of
+fewer benches took up to 79 CPU minutes, and the same runs varied by up to 37% in time between days
+(the chain's longest run took 118 s in the CI run of commit 0e8dbdb and 65 s here), so the margin is
+smaller than it looks. Each ngspice run is one thread on a core of its own, so the time of a run,
+taken from the stamps of its log files by `tools/bench_times.py`, stands for its CPU time. In that
+run:
 
 | Bench | Runs | CPU s | Longest run s |
 |---|---|---|---|
-| chain | 13 | 1330 | 118 |
-| model | 3 | 441 | 168 |
-| supply | 3 | 405 | 186 |
-| offset | 30 | 372 | 15 |
-| flow | 1 | 143 | 143 |
-| frontend | 14 | 139 | 12 |
-| startup | 3 | 100 | 36 |
-| loops | 3 | 74 | 28 |
-| noise | 3 | 11 | 4 |
-| powerdown | 1 | 4 | 4 |
-| logic | 1 | 2 | 2 |
-| all | 75 | 3021 | |
+| chain | 24 | 1426 | 65 |
+| model | 3 | 263 | 90 |
+| offset | 30 | 228 | 9 |
+| supply | 3 | 198 | 70 |
+| flow | 1 | 100 | 100 |
+| frontend | 14 | 88 | 7 |
+| startup | 3 | 58 | 20 |
+| loops | 3 | 51 | 22 |
+| noise | 3 | 6 | 2 |
+| powerdown | 1 | 2 | 2 |
+| logic | 1 | 1 | 1 |
+| all | 86 | 2422 | |
 
 The flow bench runs OpenROAD with two threads, so its figure is wall time. The frontend bench now
 starts from the operating point of the wake-up rather than simulating 3 us of it, which made its
-ten mismatch samples at ff_hot affordable. The planted faults took 22 s of wall time and the drawn
-core's configuration about 20 s more.
+ten mismatch samples at ff_hot affordable. The planted faults took 15 s of wall time and the drawn
+core's configuration about 7 s more.
 
 Records too long for CI are make targets, and their results are committed:
 

@@ -661,4 +661,6 @@ starts from the operating point of the wake-up (bias on, PRE closed) and holds P
 every corner its figures moved by at most 0.07 mV against the long wake-up, and a run takes about
 15 s. CI on a clean clone of commit 0df6ed1 then took 79.1 CPU minutes against the budget of 90. CI on commit
 0e8dbdb, with the replica-gated output clamp and the row at slow transistors, 85 C and 1.08 V,
-took 53.1 CPU minutes.
+took 53.1 CPU minutes. CI on commit d0deec6, which adds the chain at slow transistors, 85 C and
+1.08 V with ten samples, took 42.1 CPU minutes, its runs being shorter on that day (the chain's
+longest 65 s against 118 s).
