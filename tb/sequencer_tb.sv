@@ -39,7 +39,7 @@ module sequencer_tb;
 
     // After the falling edge, restore is also high in k = 9, ahead of the next row
     function automatic logic [7:0] second_half_phases(input int k);
-        return {1'b1, 1'b0, k == 0 || k == 9, k >= 2, k < 2, k < 4, k >= 5, k == 9};
+        return row_phases(k) | {2'b00, k == 9, 5'b00000};
     endfunction
 
     // One row of phases from whatever k the counter holds now
